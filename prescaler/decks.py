@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------
+# decks.py  Transient decks of the prescaler benches
+# ----------------------------------------------------------------------
+
+import numpy as np
+
+from . import measure, spice
+from .bank import BITS, bits
+from .measure import MeasureError
+
+REFERENCE_HZ = 96e6
+EDGE = 100e-12
+SETTLE = 3e-9
+
+
+# ----------------------------------------------------------------------
+# Initial state
+# ----------------------------------------------------------------------
+
+def initial_conditions(vdd):
+    """Bias nodes near their settled values and a kick on stage 1.
+
+    The switched reference has no DC operating point, so the slow
+    nodes start from the value set by the unit capacitance of the
+    corner. The ring starts from an offset on stage 1, because a
+    simulator holds a symmetric ring at its balanced point.
+    """
+    return "\n".join([
+        ".param unit_cap = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}",
+        ".param swing_ref = {10u/(96e6*98*unit_cap)}",
+        f".ic v(xdut.xbias.vref)={{{vdd}-swing_ref}}",
+        f".ic v(xdut.xbias.xreference.switched)={{{vdd}-swing_ref}}",
+        f".ic v(xdut.out1_p)={vdd} v(xdut.out1_n)={vdd - 0.3:.3f}",
+    ])
+
+
+# ----------------------------------------------------------------------
+# Logic-level sources
+# ----------------------------------------------------------------------
+
+def level_source(name, node, vdd, steps):
+    """PWL source for a logic input: steps is a list of (time, level)."""
+    points = []
+    previous = None
+    for time, level in steps:
+        value = vdd if level else 0.0
+        if previous is None:
+            points.append((0.0, value))
+        elif value != previous:
+            points.append((time, previous))
+            points.append((time + EDGE, value))
+        previous = value
+    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"v{name} {node} 0 pwl({body})"
+
+
+def code_sources(vdd, schedule):
+    """Code bits for a list of (start time, code)."""
+    lines = []
+    for k in range(BITS):
+        steps = [(start, int(bits(code)[k])) for start, code in schedule]
+        lines.append(level_source(f"code_{k}", f"code_{k}", vdd, steps))
+    return "\n".join(lines)
+
+
+def deck(env, title, params, sources, stop, saves, extra=""):
+    vdd = env["vdd"]
+    lines = [
+        f"* {title}",
+        spice.include_lines(env, "spice/prescaler.spice"),
+        ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
+        f".include {spice.ROOT / 'bench/drive.spice'}",
+        sources,
+        initial_conditions(vdd),
+        extra,
+        ".options method=gear maxord=2",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran 2p {stop:.6e} 0 10p",
+        "wrdata wave.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Free-running code sweep
+# ----------------------------------------------------------------------
+
+def sweep(env, codes, fin, amp, segment, name="sweep"):
+    """Free-running frequency of each code in one transient, inputs in calibration order."""
+    schedule = [(i * segment, code) for i, code in enumerate(codes)]
+    sources = "\n".join([
+        code_sources(env["vdd"], schedule),
+        level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0)]),
+    ])
+    stop = len(codes) * segment
+    text = deck(env, "Free-running code sweep", {"fin": fin, "amp": amp},
+                sources, stop, ["clk_out"])
+    spice.run(text, env["workdir"], name)
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", "clk_out"])
+    rise = measure.crossings(wave["time"], wave["clk_out"], env["vdd"] / 2)
+    result = []
+    for start, code in schedule:
+        result.append(measure.frequency(rise, start + SETTLE, start + segment))
+    return np.array(result)
+
+
+# ----------------------------------------------------------------------
+# Lock with a fixed code
+# ----------------------------------------------------------------------
+
+def lock(env, code, fin, amp, enable=15e-9, name="lock"):
+    """Whole prescaler with the found code, inj_en rising at enable."""
+    cycles = measure.LAST_EDGE + 3
+    stop = enable + cycles * 4.0 / fin
+    sources = "\n".join([
+        code_sources(env["vdd"], [(0.0, code)]),
+        level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0), (enable, 1)]),
+    ])
+    text = deck(env, "Lock at a fixed code", {"fin": fin, "amp": amp},
+                sources, stop, ["clk_out", "i(vsupply)"])
+    spice.run(text, env["workdir"], name)
+    wave = spice.read_table(env["workdir"] / "wave.txt",
+                            ["time", "clk_out", "i(vsupply)"])
+    time, clock = wave["time"], wave["clk_out"]
+    rise = measure.crossings(time, clock, env["vdd"] / 2, "rise")
+    fall = measure.crossings(time, clock, env["vdd"] / 2, "fall")
+    enable_mid = enable + EDGE / 2
+    edges = measure.lock_edges(rise, enable_mid)
+    first = edges[measure.FIRST_EDGE - 1]
+    last = edges[measure.LAST_EDGE - 1]
+    return {
+        "drift_deg": measure.drift_deg(rise, enable_mid, fin),
+        "ratio": measure.output_ratio(rise, enable_mid, fin),
+        "duty_pct": measure.duty_pct(rise, fall, first, last),
+        "idd_ma": -1e3 * measure.mean(time, wave["i(vsupply)"], first, last),
+    }

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------
+# lock.py  Calibrate on the model, then lock on transistors
+# ----------------------------------------------------------------------
+
+import sys
+
+from . import bank, decks, search, spice
+from .measure import MeasureError
+
+SEGMENT = 14e-9
+
+
+def calibrate(env, fcal, amp):
+    """Sampled sweep, bank fit and the calibrator against the fitted ring."""
+    frequencies = decks.sweep(env, bank.SWEEP_CODES, fcal, amp, SEGMENT)
+    coefficients = bank.fit_periods(bank.SWEEP_CODES, frequencies)
+    table = bank.periods(coefficients)
+    result = search.run_search(table, search.target_for(fcal), env["workdir"] / "search")
+    if not result.done:
+        raise MeasureError("the calibrator did not finish its search")
+    if result.range_error:
+        raise MeasureError(f"the calibrator flagged range_error at code {result.code}")
+    return result, frequencies, table
+
+
+def main():
+    env = spice.environment()
+    fin = spice.parameter("fin", 2.45e9)
+    fcal = spice.parameter("fcal", fin)
+    amp = spice.parameter("amp", 0.4)
+
+    result, frequencies, table = calibrate(env, fcal, amp)
+    for code, frequency in zip(bank.SWEEP_CODES, frequencies):
+        print(f"sweep_mhz_{code} = {frequency / 1e6:.3f}")
+    figures = decks.lock(env, result.code, fin, amp)
+
+    print(f"code = {result.code}")
+    print(f"f0_code_mhz = {1e-6 / table[result.code]:.3f}")
+    print(f"ratio = {figures['ratio']:.5f}")
+    print(f"drift_deg = {figures['drift_deg']:.3f}")
+    print(f"duty_pct = {figures['duty_pct']:.3f}")
+    print(f"idd_ma = {figures['idd_ma']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError, search.LogicError, ValueError) as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

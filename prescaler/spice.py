@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# spice.py  ngspice runs and waveform files of the benches
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Environment of a command bench
+# ----------------------------------------------------------------------
+
+def environment():
+    """Corner settings from signoff, with a typical default for hand runs."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError(
+            "SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run the bench "
+            "through 'signoff sim' or 'signoff run'")
+    for name in (header, netlist):
+        if not Path(name).is_file():
+            raise SimulationError(f"missing file {name}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    return {
+        "header": header,
+        "netlist": netlist,
+        "workdir": workdir,
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+    }
+
+
+def parameter(name, default):
+    """A row's 'at' value, SIGNOFF_<NAME>, or the bench default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None or text == "":
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_{name.upper()}={text!r} is not a number")
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run(deck_text, workdir, name):
+    """Run one batch deck in workdir; raise on any ngspice error."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.spice"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as stream:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=workdir, stdout=stream,
+            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}; see {log}")
+    for marker in ("Error:", "error:", "ERROR", "Timestep too small",
+                   "simulation(s) aborted", "doAnalyses:"):
+        if marker in text:
+            raise SimulationError(f"ngspice reported '{marker}'; see {log}")
+    return text
+
+
+def include_lines(env, *files):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / f}" for f in files]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing waveform file {path}")
+    with open(path) as stream:
+        header = stream.readline().split()
+        if not header:
+            raise MeasureError(f"{path} is empty")
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path} holds a garbled line: {error}")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape[1]} columns for {len(header)} names")
+    lower = [h.lower() for h in header]
+    columns = {}
+    for name in names:
+        if name.lower() not in lower:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = data[:, lower.index(name.lower())]
+    return columns
