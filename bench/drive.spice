@@ -7,9 +7,11 @@ vsupply  vdd      0      {vdd}
 ibias    0        ibias  20u
 
 * Three phases through 50 Ohm, B lags A and C lags B
+* Delays rather than phase offsets, so every coupling capacitor starts
+* from zero charge.
 va       src_a    0      sin(0 {amp} {fin} 0 0 0)
-vb       src_b    0      sin(0 {amp} {fin} 0 0 -120)
-vc       src_c    0      sin(0 {amp} {fin} 0 0 -240)
+vb       src_b    0      sin(0 {amp} {fin} {1/(3*fin)} 0 0)
+vc       src_c    0      sin(0 {amp} {fin} {2/(3*fin)} 0 0)
 ra       src_a    in_a   50
 rb       src_b    in_b   50
 rc       src_c    in_c   50

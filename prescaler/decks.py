@@ -117,8 +117,9 @@ def sweep(env, codes, fin, amp, segment, name="sweep"):
 
 def lock(env, code, fin, amp, enable=15e-9, name="lock"):
     """Whole prescaler with the found code, inj_en rising at enable."""
+    # Room for a ring that runs up to 15% slow when it fails to lock
     cycles = measure.LAST_EDGE + 3
-    stop = enable + cycles * 4.0 / fin
+    stop = enable + 1.15 * cycles * 4.0 / fin
     sources = "\n".join([
         code_sources(env["vdd"], [(0.0, code)]),
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0), (enable, 1)]),

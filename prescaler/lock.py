@@ -7,7 +7,7 @@ import sys
 from . import bank, decks, search, spice
 from .measure import MeasureError
 
-SEGMENT = 14e-9
+SEGMENT = 20e-9
 
 
 def calibrate(env, fcal, amp):

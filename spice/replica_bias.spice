@@ -1,0 +1,123 @@
+* ----------------------------------------------------------------------
+* replica_bias.spice  Tail mirror and replica swing loop
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Tail mirror
+* ----------------------------------------------------------------------
+
+.subckt replica_bias_mirror vss ibias vbn
+xdiode  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfeed  ibias vbn   vss sky130_fd_pr__res_high_po_0p35 l=4.6
+cwire   vbn vss 20f
+.ends replica_bias_mirror
+
+* ----------------------------------------------------------------------
+* Swing reference
+* ----------------------------------------------------------------------
+
+* vref = vdd - 10 uA / (96 MHz * C_ref). C_ref is made of the same MIM
+* unit as the ring's load and bank, so the swing tracks the ring's C_L.
+.subckt replica_bias_reference vdd vss ref vbn vref
+
+* non-overlapping phases
+xrefp   ref_b  ref    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrefn   ref_b  ref    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xn1pa   n1_mid ref_b  vdd    vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn1pb   phi1   p2_dly n1_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn1na   phi1   ref_b  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1nb   phi1   p2_dly vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xn2pa   n2_mid ref    vdd    vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn2pb   phi2   p1_dly n2_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn2na   phi2   ref    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2nb   phi2   p1_dly vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xi1p    phi1_b phi1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi1n    phi1_b phi1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p    p1_dly phi1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd1n    p1_dly phi1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xi2p    phi2_b phi2   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2n    phi2_b phi2   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p    p2_dly phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n    p2_dly phi2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switched capacitor
+xdump   flying phi1_b switched vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset  flying phi2_b vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcref   flying vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=105
+
+* 1 unit sink and 2 pF node
+xsink   switched vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnode  switched vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* 2 MHz low-pass
+xrfilt  switched vref vss sky130_fd_pr__res_high_po_0p35 l=73
+xcfilt  vref vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* reference-absent clamp
+* A bucket charged in phase 1 and emptied into the alive node in phase 2
+* holds that node high while the reference runs, and a weak sink drains it
+* when the reference stops, so the clamp closes after about 200 ns. A diode
+* clamp is not used because its leakage at the 534 mV swing of the cap-low
+* corners would move the swing by several percent.
+xfill   bucket phi1_b vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xempty  alive  phi2_b bucket vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcbucket bucket vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xleak   alive  vbn    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcalive alive  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xa1p    alive_b alive  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa1n    alive_b alive  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa2p    hold   alive_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa2n    hold   alive_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp  switched hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_bias_reference
+
+* ----------------------------------------------------------------------
+* Error amplifier
+* ----------------------------------------------------------------------
+
+* Current-mirror OTA, so that vbp reaches from 0.15 V to near vdd. The
+* output sink is 5% wider than its diode to null the systematic offset at
+* vbp = 0.45 V, where the pfet's channel-length modulation dominates.
+.subckt replica_bias_amplifier vdd vss vbn vref replica vbp
+xtail   tail   vbn     vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinref  ref_d  vref    tail vss sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinrep  rep_d  replica tail vss sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xldref  ref_d  ref_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldrep  rep_d  rep_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpref  fold   ref_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcprep  vbp    rep_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xfold   fold   fold    vss  vss sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkout vbp   fold    vss  vss sky130_fd_pr__nfet_01v8 w=2.1 l=2    ad=0.61 as=0.61 pd=4.78 ps=4.78
+
+* dominant pole and wire
+xccomp  vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cwire   vbp vss 20f
+.ends replica_bias_amplifier
+
+* ----------------------------------------------------------------------
+* Replica half stage
+* ----------------------------------------------------------------------
+
+* One load unit over a 7-unit tail, a quarter of a ring stage.
+.subckt replica_bias_stage vdd vss vbn vbp replica
+xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_bias_stage
+
+* ----------------------------------------------------------------------
+* Replica bias
+* ----------------------------------------------------------------------
+
+.subckt replica_bias vdd vss ibias ref vbn vbp
+xmirror     vss ibias vbn                    replica_bias_mirror
+xreference  vdd vss ref vbn vref             replica_bias_reference
+xamplifier  vdd vss vbn vref replica vbp     replica_bias_amplifier
+xstage      vdd vss vbn vbp replica          replica_bias_stage
+.ends replica_bias
