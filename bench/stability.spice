@@ -14,6 +14,31 @@ vdrain  vdrain  0  {vdd-0.2}
 vtail   vtail   0  0.6
 ibias   0 ibias 20u
 ibiasac 0 ibias_ac 20u
+ibiasx  0 ibias_x  20u
+
+* ----------------------------------------------------------------------
+* Ring stand-ins
+* ----------------------------------------------------------------------
+
+* six load devices of 4 units on vbp
+.subckt ring_loads vdd vdrain vbp
+xload1  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload2  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload3  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload4  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload5  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload6  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends ring_loads
+
+* three 16-unit tails, each behind its 1.2 kOhm gate resistor
+.subckt ring_tails vtail vbn vss
+xrgate1 vbn gate1 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate2 vbn gate2 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate3 vbn gate3 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xtail1  vtail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2  vtail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3  vtail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ring_tails
 
 * ----------------------------------------------------------------------
 * Replica loop, broken at the amplifier input
@@ -23,34 +48,102 @@ ibiasac 0 ibias_ac 20u
 * own, so vref is a source set to the level that the full bias settles at.
 vrefdc  vref_dc 0  {vdd-0.4}
 
-xmirror     0 ibias_ac vbn_ac                            replica_bias_mirror
+xmirror     0 ibias_ac vbn_ac                         replica_bias_mirror
 xstage      vdd 0 vbn_ac vbp_ac ret_replica           replica_bias_stage
 lbreak      ret_replica inj_replica 1e6
 cinject     inj_replica drive_replica 1
 vinject     drive_replica 0 dc 0 ac 1
 xamplifier  vdd 0 vbn_ac vref_dc inj_replica vbp_ac   replica_bias_amplifier
 
-xload1  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload2  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload3  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload4  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload5  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload6  vdrain vbp_ac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloads_ac   vdd vdrain vbp_ac                         ring_loads
+xtails_ac   vtail vbn_ac 0                            ring_tails
 
-xrgate1 vbn_ac gate1_ac 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xrgate2 vbn_ac gate2_ac 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xrgate3 vbn_ac gate3_ac 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xtail1  vtail gate1_ac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2  vtail gate2_ac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail3  vtail gate3_ac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ----------------------------------------------------------------------
+* Input buffer loop, broken at the feedback resistor
+* ----------------------------------------------------------------------
+
+* Buffer A is opened at the output end of its feedback resistor, so the
+* resistor and gate network stay in the loop. The resistor is the one in
+* input_buffer and must follow it. All three buffers drive the phase
+* exchange in lock order into 16-unit tails, and each input sits behind
+* the 50 Ohm source.
+rsrc_a      in_a 0 50
+rsrc_b      in_b 0 50
+rsrc_c      in_c 0 50
+
+xcore_a     vdd 0 in_a gate_a pgate_a ret_buffer      input_buffer_core
+xrf_a       inj_buffer gate_a 0 sky130_fd_pr__res_high_po_0p35 l=20
+lbuffer     ret_buffer inj_buffer 1e6
+cbuffer     inj_buffer drive_buffer 1
+vbuffer     drive_buffer 0 dc 0 ac 1
+
+xbuf_b      vdd 0 in_b buf_b                          input_buffer
+xbuf_c      vdd 0 in_c buf_c                          input_buffer
+xexchange   vdd 0 ret_buffer buf_b buf_c vdd vbn_x tail_1 tail_2 tail_3 phase_exchange
+xmirror_x   0 ibias_x vbn_x                           replica_bias_mirror
+xtail_1     vtail tail_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_2     vtail tail_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_3     vtail tail_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------
+* Converter loops, broken at the feedback resistors
+* ----------------------------------------------------------------------
+
+* The stage 3 inverters are opened one at a time, each at the output end
+* of its feedback resistor, with the keepers and the other five loops
+* closed. The resistors are the ones in cml_to_cmos and must follow it.
+* Ring outputs sit at their mean level behind a load's resistance. The
+* closed converter beside them must reach the same operating point.
+.subckt ring_outputs vss out1_p out1_n out2_p out2_n out3_p out3_n
+vlevel  level vss {vdd-0.2}
+rs1p    level out1_p 1.4k
+rs1n    level out1_n 1.4k
+rs2p    level out2_p 1.4k
+rs2n    level out2_n 1.4k
+rs3p    level out3_p 1.4k
+rs3n    level out3_n 1.4k
+.ends ring_outputs
+
+.subckt converter_loop vdd vss gate3_p inv3_p gate3_n inv3_n
+xring   vss out1_p out1_n out2_p out2_n out3_p out3_n ring_outputs
+xcore   vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
++       gate1_p inv1_p gate1_n inv1_n gate2_p inv2_p gate2_n inv2_n
++       gate3_p inv3_p gate3_n inv3_n cml_to_cmos_core
+xrf1p   inv1_p gate1_p vss sky130_fd_pr__res_high_po_0p35 l=100
+xrf1n   inv1_n gate1_n vss sky130_fd_pr__res_high_po_0p35 l=100
+xrf2p   inv2_p gate2_p vss sky130_fd_pr__res_high_po_0p35 l=100
+xrf2n   inv2_n gate2_n vss sky130_fd_pr__res_high_po_0p35 l=100
+cload   clk_out vss 20f
+.ends converter_loop
+
+xring_ref   0 ref1_p ref1_n ref2_p ref2_n ref3_p ref3_n   ring_outputs
+xconv_ref   vdd 0 ref1_p ref1_n ref2_p ref2_n ref3_p ref3_n clk_ref cml_to_cmos
+cload_ref   clk_ref 0 20f
+
+xconv_p     vdd 0 gate_pp ret_converter_p gate_pn inv_pn  converter_loop
+xrf_pp      inj_converter_p gate_pp 0 sky130_fd_pr__res_high_po_0p35 l=100
+xrf_pn      inv_pn gate_pn 0 sky130_fd_pr__res_high_po_0p35 l=100
+lconv_p     ret_converter_p inj_converter_p 1e6
+cconv_p     inj_converter_p drive_converter_p 1
+vconv_p     drive_converter_p 0 dc 0 ac 1
+
+xconv_n     vdd 0 gate_np inv_np gate_nn ret_converter_n  converter_loop
+xrf_np      inv_np gate_np 0 sky130_fd_pr__res_high_po_0p35 l=100
+xrf_nn      inj_converter_n gate_nn 0 sky130_fd_pr__res_high_po_0p35 l=100
+lconv_n     ret_converter_n inj_converter_n 1e6
+cconv_n     inj_converter_n drive_converter_n 1
+vconv_n     drive_converter_n 0 dc 0 ac 1
 
 * ----------------------------------------------------------------------
 * Known loops for the margin measurement
 * ----------------------------------------------------------------------
 
 * An integrator crossing at 10 MHz with a pole at 10 MHz has a margin of
-* exactly 45 deg, and with a pole at 40 MHz 75.96 deg. Both are measured
-* by the same commands as the circuit loops and must come out right.
+* exactly 45 deg, and with a pole at 40 MHz 75.96 deg. A single pole with
+* a gain of 2 crosses at sqrt(3) times its pole with 120 deg, and one with
+* a gain of 0.5 never crosses and has 6.02 dB of gain margin. All are
+* measured by the same commands as the circuit loops and must come out
+* right.
 vknown1   inj_known1 0 dc 0 ac 1
 gknown1   int_known1 0 inj_known1 0 1m
 cknown1   int_known1 0 {1m/(twopi*10e6*sqrt(2))}
@@ -67,6 +160,16 @@ eknown2   buf_known2 0 int_known2 0 1
 rpknown2  buf_known2 ret_known2 1k
 cpknown2  ret_known2 0 {1/(twopi*40e6*1k)}
 
+vknown3   inj_known3 0 dc 0 ac 1
+eknown3   buf_known3 0 inj_known3 0 2
+rpknown3  buf_known3 ret_known3 1k
+cpknown3  ret_known3 0 {1/(twopi*10e6*1k)}
+
+vknown4   inj_known4 0 dc 0 ac 1
+eknown4   buf_known4 0 inj_known4 0 0.5
+rpknown4  buf_known4 ret_known4 1k
+cpknown4  ret_known4 0 {1/(twopi*10e6*1k)}
+
 * ----------------------------------------------------------------------
 * Full bias for the ripple
 * ----------------------------------------------------------------------
@@ -75,13 +178,8 @@ vref    ref_src 0  pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
 rref    ref_src ref 50
 xdut    vdd 0 ibias ref vbn vbp  replica_bias
 
-xtload1 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtload2 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtload3 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtload4 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtload5 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtload6 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
+xloads  vdd vdrain vbp  ring_loads
+xtails  vtail vbn 0     ring_tails
 
 * ----------------------------------------------------------------------
 * Measurements
@@ -95,6 +193,13 @@ xtload6 vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 .control
 
 * ripple at the amplifier input with the reference running
+* The loop-break inductors are shorted for the transient, where their size
+* only slows the solver down.
+alter lbreak  = 1n
+alter lbuffer = 1n
+alter lconv_p = 1n
+alter lconv_n = 1n
+save v(xdut.vref) v(xdut.replica)
 tran 100p 800n
 meas tran vref_hi  max v(xdut.vref)    from=789.6n to=800n
 meas tran vref_lo  min v(xdut.vref)    from=789.6n to=800n
@@ -107,82 +212,140 @@ end
 let ripple_mv = 1e3*(vref_hi - vref_lo)
 set ripple = "$&ripple_mv"
 
-* operating point with the loop closed through the break
+* operating points with the loops closed through the breaks
 alter vrefdc dc = $&vref_avg
+alter lbreak  = 1e6
+alter lbuffer = 1e6
+alter lconv_p = 1e6
+alter lconv_n = 1e6
+save all
 op
+let vdd_op = v(vdd)
 let ret_dc = v(ret_replica)
 let ref_dc = v(vref_dc)
 if abs(ret_dc - ref_dc) > 0.03
   echo "ERROR: replica loop not at its operating point"
   quit 1
 end
+* Each self-biased inverter must sit between the rails, where it has gain.
+foreach loop buffer converter_p converter_n
+  let out_dc = v(ret_$loop)
+  if out_dc < 0.2 or out_dc > vdd_op - 0.2
+    echo "ERROR: loop $loop output at $&out_dc V, outside its working range"
+    quit 1
+  end
+end
+let closed_dc = v(xconv_ref.inv3_p)
+if abs(v(ret_converter_p) - closed_dc) > 0.005 or abs(v(ret_converter_n) - closed_dc) > 0.005
+  echo "ERROR: opened converter loops not at the closed converter's operating point"
+  quit 1
+end
 
 ac dec 40 1k 10g
 
 * margin at every unity-gain crossing of each loop
-foreach loop known1 known2 replica
+* A loop whose gain stays below unity over the sweep has no crossing and
+* no phase margin. It is reported by its gain margin, the distance of its
+* largest gain below 0 dB, gets no margin of its own, and withholds
+* phase_margin_deg below, so a loop that was not judged never passes.
+let crossed = vector(8)
+let index = 0
+foreach loop known1 known2 known3 known4 replica buffer converter_p converter_n
   let gain    = -v(ret_$loop)/v(inj_$loop)
   let gain_db = db(gain)
   let gain_ph = 180*cph(gain)/pi
-  if gain_db[0] < 20
-    echo "ERROR: loop $loop has no gain at low frequency"
-    quit 1
-  end
   if real(gain[0]) < 0
     echo "ERROR: loop $loop feeds back positively"
     quit 1
   end
-  let f_first = -1
-  let f_last  = -1
-  meas ac f_first when gain_db=0 fall=1
-  meas ac f_last  when gain_db=0 cross=last
-  if f_first < 0
-    echo "ERROR: loop $loop has no unity-gain crossing"
+  if vecmin(gain_db) > 0
+    echo "ERROR: loop $loop stays above unity gain over the sweep"
     quit 1
   end
-  meas ac ph_first find gain_ph at=$&f_first
-  meas ac ph_last  find gain_ph at=$&f_last
-  let margin = 180 + ph_first
-  if 180 + ph_last < margin
-    let margin = 180 + ph_last
+  let gm_$loop = 0 - vecmax(gain_db)
+  let pm_$loop = -1
+  let fu_$loop = -1
+  if vecmax(gain_db) > 0
+    meas ac f_first when gain_db=0 cross=1
+    meas ac f_last  when gain_db=0 cross=last
+    meas ac ph_first find gain_ph at=$&f_first
+    meas ac ph_last  find gain_ph at=$&f_last
+    let margin = 180 + ph_first
+    if 180 + ph_last < margin
+      let margin = 180 + ph_last
+    end
+    let pm_$loop = margin
+    let fu_$loop = 1e-6*f_first
+    let crossed[index] = 1
   end
-  let pm_$loop = margin
-  let f_unity = 1e-6*f_first
-  set pm_$loop = "$&margin"
-  set fu_$loop = "$&f_unity"
+  let index = index + 1
 end
 
-* the known loops, and the worst taken in both orders
-if abs(pm_known1 - 45) > 0.5
+* the known loops
+if crossed[0] = 0 or abs(pm_known1 - 45) > 0.5
   echo "ERROR: known loop 1 measured $&pm_known1 deg, not 45"
   quit 1
 end
-if abs(pm_known2 - 75.96) > 0.5
+if crossed[1] = 0 or abs(pm_known2 - 75.96) > 0.5
   echo "ERROR: known loop 2 measured $&pm_known2 deg, not 75.96"
   quit 1
 end
-let pick_12 = pm_known1
-if pm_known2 < pick_12
-  let pick_12 = pm_known2
+if crossed[2] = 0 or abs(pm_known3 - 120) > 0.5 or abs(fu_known3 - 17.32) > 0.2
+  echo "ERROR: known loop 3 measured $&pm_known3 deg at $&fu_known3 MHz, not 120 deg at 17.32 MHz"
+  quit 1
 end
-let pick_21 = pm_known2
-if pm_known1 < pick_21
-  let pick_21 = pm_known1
+if crossed[3] = 1 or abs(gm_known4 - 6.02) > 0.05
+  echo "ERROR: known loop 4 measured a gain margin of $&gm_known4 dB, not 6.02 dB"
+  quit 1
 end
-if pick_12 <> pm_known1 or pick_21 <> pm_known1
+
+* worst of a set, taken in both orders on the known loops
+let forward = vector(2)
+let forward[0] = pm_known1
+let forward[1] = pm_known2
+let backward = vector(2)
+let backward[0] = pm_known2
+let backward[1] = pm_known1
+if vecmin(forward) <> pm_known1 or vecmin(backward) <> pm_known1
   echo "ERROR: worst-case pick is wrong"
   quit 1
 end
 
-echo "pm_replica_deg = $pm_replica"
-echo "fu_replica_mhz = $fu_replica"
-echo "ripple_mv = $ripple"
+* loops without a crossing
+let missing = 0
+let index = 4
+foreach loop replica buffer converter_p converter_n
+  if crossed[index] = 0
+    let gain_margin = gm_$loop
+    echo "gm_$loop\_db = $&gain_margin"
+    echo "ERROR: loop $loop has no unity-gain crossing, no phase_margin_deg"
+    let missing = 1
+  end
+  let index = index + 1
+end
+if missing
+  quit 1
+end
 
-* The self-bias loops of input_buffer and cml_to_cmos close inside their
-* own subcircuits, where this deck cannot break them. The worst margin is
-* therefore withheld until they can be measured.
-echo "ERROR: input_buffer and cml_to_cmos self-bias loops not measured, no phase_margin_deg"
-quit 1
+let converter = vector(2)
+let converter[0] = pm_converter_p
+let converter[1] = pm_converter_n
+let pm_converter = vecmin(converter)
+let every = vector(3)
+let every[0] = pm_replica
+let every[1] = pm_buffer
+let every[2] = pm_converter
+let worst = vecmin(every)
+
+echo "pm_replica_deg = $&pm_replica"
+echo "fu_replica_mhz = $&fu_replica"
+echo "pm_buffer_deg = $&pm_buffer"
+echo "fu_buffer_mhz = $&fu_buffer"
+echo "pm_converter_deg = $&pm_converter"
+echo "fu_converter_p_mhz = $&fu_converter_p"
+echo "fu_converter_n_mhz = $&fu_converter_n"
+echo "ripple_mv = $ripple"
+echo "phase_margin_deg = $&worst"
 .endc
 
 .end

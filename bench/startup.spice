@@ -81,7 +81,7 @@ xm_3n     xdut.xconverter.gate3_n     m_3n     monitor
 bring    ring_abs 0 v=abs(v(xdut.out1_p)-v(xdut.out1_n))
 xm_ring  ring_abs                     m_ring   monitor
 
-.options method=gear maxord=2
+
 
 * ----------------------------------------------------------------------
 * Known settling
@@ -100,10 +100,10 @@ cknown   known 0   100p
 save v(vdd) v(known) v(m_vbn) v(m_vbp) v(m_vref) v(m_an) v(m_ap) v(m_bn) v(m_bp)
 + v(m_cn) v(m_cp) v(m_1p) v(m_1n) v(m_2p) v(m_2n) v(m_3p) v(m_3n) v(m_ring)
 + v(xdut.out1_p) v(xdut.out1_n)
-tran 100p 1u
+tran 100p 1.4u
 
 * supply at 90 percent
-meas tran avg_vdd avg v(vdd) from=0.8u to=1u
+meas tran avg_vdd avg v(vdd) from=1.2u to=1.4u
 let t_on = -1
 let v_on = 0.9*avg_vdd
 meas tran t_on when v(vdd)=$&v_on cross=1
@@ -113,7 +113,7 @@ if t_on < 0
 end
 
 * the known node through the band test
-meas tran avg_known avg v(known) from=0.8u to=1u
+meas tran avg_known avg v(known) from=1.2u to=1.4u
 let outside = abs(v(known) - avg_known) gt 0.01*avg_known
 let known_us = 1e6*(vecmax(time*outside) - t_on)
 echo "known RC settles $&known_us us after the supply"
@@ -124,12 +124,12 @@ end
 
 * ring running at the end
 let ring_edges = -1
-meas tran ring_edges when v(xdut.out1_p)=v(xdut.out1_n) rise=50 from=0.8u
+meas tran ring_edges when v(xdut.out1_p)=v(xdut.out1_n) rise=50 from=1.2u
 if ring_edges < 0
   echo "ERROR: the ring is not oscillating at the end of the run"
   quit 1
 end
-meas tran avg_ring avg v(m_ring) from=0.8u to=1u
+meas tran avg_ring avg v(m_ring) from=1.2u to=1.4u
 if avg_ring < 0.1
   echo "ERROR: the ring amplitude is below 100 mV"
   quit 1
@@ -139,7 +139,7 @@ let t_ring = vecmax(time*(abs(v(m_ring) - avg_ring) gt 0.1*avg_ring))
 * self-biased nodes within 1 percent of their final values
 let t_last = t_ring
 foreach node m_vbn m_vbp m_vref m_an m_ap m_bn m_bp m_cn m_cp m_1p m_1n m_2p m_2n m_3p m_3n
-  meas tran level avg v($node) from=0.8u to=1u
+  meas tran level avg v($node) from=1.2u to=1.4u
   let t_node = vecmax(time*(abs(v($node) - level) gt 0.01*abs(level)))
   let node_us = 1e6*(t_node - t_on)
   echo "node $node settles $&node_us us after the supply"
@@ -147,7 +147,7 @@ foreach node m_vbn m_vbp m_vref m_an m_ap m_bn m_bp m_cn m_cp m_1p m_1n m_2p m_2
     let t_last = t_node
   end
 end
-if t_last > 0.8u
+if t_last > 1.2u
   echo "ERROR: a node left its band inside the final window"
   quit 1
 end

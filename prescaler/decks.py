@@ -11,6 +11,7 @@ from .measure import MeasureError
 REFERENCE_HZ = 96e6
 EDGE = 100e-12
 SETTLE = 3e-9
+LEAD_IN = 20e-9
 
 
 # ----------------------------------------------------------------------
@@ -22,14 +23,16 @@ def initial_conditions(vdd):
 
     The switched reference has no DC operating point, so the slow
     nodes start from the value set by the unit capacitance of the
-    corner. The ring starts from an offset on stage 1, because a
+    corner, and the reference detector starts as if ref had been
+    running. The ring starts from an offset on stage 1, because a
     simulator holds a symmetric ring at its balanced point.
     """
     return "\n".join([
         ".param unit_cap = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}",
-        ".param swing_ref = {10u/(96e6*98*unit_cap)}",
+        ".param swing_ref = {10.5u/(96e6*105*unit_cap)}",
         f".ic v(xdut.xbias.vref)={{{vdd}-swing_ref}}",
         f".ic v(xdut.xbias.xreference.switched)={{{vdd}-swing_ref}}",
+        f".ic v(xdut.xbias.xreference.alive)={vdd}",
         f".ic v(xdut.out1_p)={vdd} v(xdut.out1_n)={vdd - 0.3:.3f}",
     ])
 
@@ -73,13 +76,15 @@ def deck(env, title, params, sources, stop, saves, extra=""):
         sources,
         initial_conditions(vdd),
         extra,
-        ".options method=gear maxord=2",
+        # The default abstol and vntol stalled a 64-code sweep on a code
+        # edge with "timestep too small".
+        ".options method=gear maxord=2 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran 2p {stop:.6e} 0 10p",
+        f"tran 5p {stop:.6e} 0 10p",
         "wrdata wave.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -93,13 +98,17 @@ def deck(env, title, params, sources, stop, saves, extra=""):
 # ----------------------------------------------------------------------
 
 def sweep(env, codes, fin, amp, segment, name="sweep"):
-    """Free-running frequency of each code in one transient, inputs in calibration order."""
-    schedule = [(i * segment, code) for i, code in enumerate(codes)]
+    """Free-running frequency of each code in one transient, inputs in calibration order.
+
+    The first code also runs through a lead-in while the buffers and the
+    replica loop settle from their start.
+    """
+    schedule = [(LEAD_IN + i * segment, code) for i, code in enumerate(codes)]
     sources = "\n".join([
         code_sources(env["vdd"], schedule),
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0)]),
     ])
-    stop = len(codes) * segment
+    stop = LEAD_IN + len(codes) * segment
     text = deck(env, "Free-running code sweep", {"fin": fin, "amp": amp},
                 sources, stop, ["clk_out"])
     spice.run(text, env["workdir"], name)

@@ -2,13 +2,33 @@
 * cml_to_cmos.spice  Ring output to CMOS clock converter
 * ----------------------------------------------------------------------
 
+* The six feedback resistors sit outside the core so that a testbench can
+* open any input inverter's self-bias loop between its gate and output.
 .subckt cml_to_cmos vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
+xcore     vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
++         gate1_p inv1_p gate1_n inv1_n gate2_p inv2_p gate2_n inv2_n
++         gate3_p inv3_p gate3_n inv3_n cml_to_cmos_core
+
+* input self-bias
+xrf1p     inv1_p    gate1_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrf1n     inv1_n    gate1_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrf2p     inv2_p    gate2_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrf2n     inv2_n    gate2_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrf3p     inv3_p    gate3_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrf3n     inv3_n    gate3_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
+.ends cml_to_cmos
+
+* ----------------------------------------------------------------------
+* Input inverters, keepers and output chain
+* ----------------------------------------------------------------------
+
+.subckt cml_to_cmos_core vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
++ gate1_p inv1_p gate1_n inv1_n gate2_p inv2_p gate2_n inv2_n
++ gate3_p inv3_p gate3_n inv3_n
 
 * stage 3 input pair
 xcin3p    out3_p    gate3_p   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
 xcin3n    out3_n    gate3_n   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
-xrf3p     inv3_p    gate3_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrf3n     inv3_n    gate3_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xmn3p     inv3_p    gate3_p   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3p     inv3_p    gate3_p   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn3n     inv3_n    gate3_n   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,8 +58,6 @@ xcp3      clk_out   chain_2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=3
 * stage 1 input pair, dummy
 xcin1p    out1_p    gate1_p   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
 xcin1n    out1_n    gate1_n   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
-xrf1p     inv1_p    gate1_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrf1n     inv1_n    gate1_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xmn1p     inv1_p    gate1_p   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1p     inv1_p    gate1_p   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn1n     inv1_n    gate1_n   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,8 +78,6 @@ xbp1n     spare1_n  inv1_n    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=
 * stage 2 input pair, dummy
 xcin2p    out2_p    gate2_p   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
 xcin2n    out2_n    gate2_n   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40
-xrf2p     inv2_p    gate2_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrf2n     inv2_n    gate2_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xmn2p     inv2_p    gate2_p   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2p     inv2_p    gate2_p   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn2n     inv2_n    gate2_n   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,4 +98,5 @@ xbp2n     spare2_n  inv2_n    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=
 * wire load
 cwire     clk_out   vss  10f
 
-.ends cml_to_cmos
+
+.ends cml_to_cmos_core

@@ -15,7 +15,7 @@ xexchange  vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_excha
 
 * Ring with banks
 xring      vdd vss vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
-+          out1_p out1_n out2_p out2_n out3_p out3_n ring_core
++          inj_en out1_p out1_n out2_p out2_n out3_p out3_n ring_core
 
 * Bias
 xbias      vdd vss ibias ref vbn vbp replica_bias

@@ -7,6 +7,8 @@
 * ----------------------------------------------------------------------
 
 .subckt replica_bias_mirror vss ibias vbn
+* The diode and the vbn pin are joined through a short resistor because
+* the two ports cannot share a net.
 xdiode  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrfeed  ibias vbn   vss sky130_fd_pr__res_high_po_0p35 l=4.6
 cwire   vbn vss 20f
@@ -16,8 +18,10 @@ cwire   vbn vss 20f
 * Swing reference
 * ----------------------------------------------------------------------
 
-* vref = vdd - 10 uA / (96 MHz * C_ref). C_ref is made of the same MIM
+* vref = vdd - I_sink / (96 MHz * C_ref). C_ref is made of the same MIM
 * unit as the ring's load and bank, so the swing tracks the ring's C_L.
+* C_ref is 105 units rather than 98 because the sink's drain sits about
+* 0.5 V above the diode's and carries 10.5 uA.
 .subckt replica_bias_reference vdd vss ref vbn vref
 
 * non-overlapping phases
@@ -45,7 +49,9 @@ xd2p    p2_dly phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xd2n    p2_dly phi2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * switched capacitor
-xdump   flying phi1_b switched vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The dump switch passes vref, where it has only about 1 V of gate drive
+* at ss and 1.62 V, so it is three times the reset switch.
+xdump   flying phi1_b switched vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xreset  flying phi2_b vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcref   flying vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=105
 
@@ -59,15 +65,15 @@ xcfilt  vref vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * reference-absent clamp
 * A bucket charged in phase 1 and emptied into the alive node in phase 2
-* holds that node high while the reference runs, and a weak sink drains it
-* when the reference stops, so the clamp closes after about 200 ns. A diode
-* clamp is not used because its leakage at the 534 mV swing of the cap-low
-* corners would move the swing by several percent.
+* holds that node high while the reference runs, and a weak sink drains
+* it when the reference stops, so the clamp closes about 50 ns after the
+* last edge. A diode clamp is not used because its leakage at the 534 mV
+* swing of the cap-low corners would move the swing by several percent.
 xfill   bucket phi1_b vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xempty  alive  phi2_b bucket vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcbucket bucket vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbucket bucket vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xleak   alive  vbn    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcalive alive  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcalive alive  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xa1p    alive_b alive  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xa1n    alive_b alive  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa2p    hold   alive_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -104,17 +110,20 @@ cwire   vbp vss 20f
 * Replica half stage
 * ----------------------------------------------------------------------
 
-* One load unit over a 7-unit tail, a quarter of a ring stage.
+* One load unit, a quarter of the ring's 32 um pair device and a 4-unit
+* tail, so the replica tail sits at the ring tail's drain voltage.
 .subckt replica_bias_stage vdd vss vbn vbp replica
-xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends replica_bias_stage
 
 * ----------------------------------------------------------------------
 * Replica bias
 * ----------------------------------------------------------------------
 
+* Built from the parts above so that a testbench can open the loop
+* between the stage and the amplifier.
 .subckt replica_bias vdd vss ibias ref vbn vbp
 xmirror     vss ibias vbn                    replica_bias_mirror
 xreference  vdd vss ref vbn vref             replica_bias_reference
