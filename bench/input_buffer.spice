@@ -8,8 +8,11 @@
 * Injection path with stand-in tails
 * ----------------------------------------------------------------------
 
-* The tail drains sit near 0.6 V behind about 250 Ohm, as the pair's
-* common source node does in the ring.
+* Stand-in tails of 16 units load the paths. Their drains sit 0.85 V
+* below vdd behind about 250 Ohm, as the pair's common source node does
+* in the ring. The ring itself is not used as the load because
+* its fourth harmonic reaches the tail gates through the tail's Cgd and
+* lands on fin once the ring locks, which would read as path skew.
 .subckt injection_path vdd vss in_a in_b in_c inj_en gate_1 gate_2 gate_3 vdd_a vdd_b vdd_c
 xbuf_a  vdd_a vss in_a buf_a input_buffer
 xbuf_b  vdd_b vss in_b buf_b input_buffer
@@ -22,13 +25,13 @@ xmbias  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd
 cvbn    vbn vss 20f
 
 * stand-in tails
-vdrain  drain vss 0.67
+vdrain  drain vss {vdd-0.85}
 rtail1  drain tail_1 250
 rtail2  drain tail_2 250
 rtail3  drain tail_3 250
-xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends injection_path
 
 * ----------------------------------------------------------------------

@@ -8,8 +8,11 @@
 * Injection path with stand-in tails
 * ----------------------------------------------------------------------
 
-* The tail drains sit near 0.6 V behind about 250 Ohm, as the pair's
-* common source node does in the ring.
+* Stand-in tails of 16 units load the paths. Their drains sit 0.85 V
+* below vdd behind about 250 Ohm, as the pair's common source node does
+* in the ring. The ring itself is not used as the load because
+* its fourth harmonic reaches the tail gates through the tail's Cgd and
+* lands on fin once the ring locks, which would read as path skew.
 .subckt injection_path vdd vss in_a in_b in_c inj_en gate_1 gate_2 gate_3
 xbuf_a  vdd vss in_a buf_a input_buffer
 xbuf_b  vdd vss in_b buf_b input_buffer
@@ -22,13 +25,13 @@ xmbias  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd
 cvbn    vbn vss 20f
 
 * stand-in tails
-vdrain  drain vss 0.67
+vdrain  drain vss {vdd-0.85}
 rtail1  drain tail_1 250
 rtail2  drain tail_2 250
 rtail3  drain tail_3 250
-xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends injection_path
 
 * ----------------------------------------------------------------------
@@ -62,7 +65,7 @@ xcal    vdd 0 cal_a cal_b cal_c 0   cal_1  cal_2  cal_3  injection_path
 * ----------------------------------------------------------------------
 
 * Phasors are taken over whole input periods of a uniformly resampled
-* record. The ideal source EMFs go through the same arithmetic as a known
+* record. The ideal source EMFs go through the same sums as a known
 * answer, and the deck exits non-zero without figures when a check fails.
 * Starting the inputs pulls vbn down through the coupling capacitors, and
 * the 20 uA diode needs about 40 periods to restore it at ss_cold, so the
@@ -109,53 +112,107 @@ if vecmin(mag) < 1
   let ok = 0
 end
 
-* fin/4 sums, stage k rotated by 240 deg per stage
-* The sources in lock order (A, C, B) must add to three times their
-* amplitude and in calibration order (A, B, C) to nothing.
-let rot_re = vector(3)
-let rot_im = vector(3)
-let rot_re[0] = 1
-let rot_im[0] = 0
-let rot_re[1] = cos(240*pi/180)
-let rot_im[1] = sin(240*pi/180)
-let rot_re[2] = cos(480*pi/180)
-let rot_im[2] = sin(480*pi/180)
+* phasor sums over the three tails
+* Tail k is turned by 240 deg per stage for the fin/4 sum and by 120 deg
+* for the fin/2 sum. Each sum takes three entries of route, from its
+* offset in order, as indices into the phasors.
+let sums = vector(8)
 
-let sum_re = re[0]*rot_re[0] - im[0]*rot_im[0] + re[2]*rot_re[1] - im[2]*rot_im[1] + re[1]*rot_re[2] - im[1]*rot_im[2]
-let sum_im = re[0]*rot_im[0] + im[0]*rot_re[0] + re[2]*rot_im[1] + im[2]*rot_re[1] + re[1]*rot_im[2] + im[1]*rot_re[2]
-let source_lock = sqrt(sum_re*sum_re + sum_im*sum_im)
-let sum_re = re[0]*rot_re[0] - im[0]*rot_im[0] + re[1]*rot_re[1] - im[1]*rot_im[1] + re[2]*rot_re[2] - im[2]*rot_im[2]
-let sum_im = re[0]*rot_im[0] + im[0]*rot_re[0] + re[1]*rot_im[1] + im[1]*rot_re[1] + re[2]*rot_im[2] + im[2]*rot_re[2]
-let source_cal = sqrt(sum_re*sum_re + sum_im*sum_im)
-if abs(source_lock - 1200) > 12 or source_cal > 1
-  echo error: known-answer check of the fin/4 sum failed
+* known answers on the source EMFs, 400 mV each
+* Lock routing (A, C, B) adds to 1200 mV at fin/4, routing A to every tail
+* cancels at fin/4 and at fin/2, and input order (A, B, C) adds to 1200 mV
+* at fin/2.
+let route = vector(12)
+let route[0] = 0
+let route[1] = 2
+let route[2] = 1
+let route[3] = 0
+let route[4] = 0
+let route[5] = 0
+let route[6] = 0
+let route[7] = 1
+let route[8] = 2
+let route[9] = 3
+let route[10] = 4
+let route[11] = 5
+let turn = vector(4)
+let turn[0] = 240
+let turn[1] = 240
+let turn[2] = 120
+let turn[3] = 120
+let order = vector(4)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 3
+let order[3] = 6
+let m = 0
+dowhile m < 4
+  let sum_re = 0
+  let sum_im = 0
+  let k = 0
+  dowhile k < 3
+    let node = route[order[m] + k]
+    let turn_re = cos(turn[m]*k*pi/180)
+    let turn_im = sin(turn[m]*k*pi/180)
+    let sum_re = sum_re + re[node]*turn_re - im[node]*turn_im
+    let sum_im = sum_im + re[node]*turn_im + im[node]*turn_re
+    let k = k + 1
+  end
+  let sums[m] = sqrt(sum_re*sum_re + sum_im*sum_im)
+  let m = m + 1
+end
+if abs(sums[0] - 1200) > 12 or sums[1] > 1 or sums[2] > 1 or abs(sums[3] - 1200) > 12
+  echo error: known-answer check of the tail sums failed
   let ok = 0
 end
 
-let sum_re = re[3]*rot_re[0] - im[3]*rot_im[0] + re[4]*rot_re[1] - im[4]*rot_im[1] + re[5]*rot_re[2] - im[5]*rot_im[2]
-let sum_im = re[3]*rot_im[0] + im[3]*rot_re[0] + re[4]*rot_im[1] + im[4]*rot_re[1] + re[5]*rot_im[2] + im[5]*rot_re[2]
-let gate_lock = sqrt(sum_re*sum_re + sum_im*sum_im)
-let sum_re = re[6]*rot_re[0] - im[6]*rot_im[0] + re[7]*rot_re[1] - im[7]*rot_im[1] + re[8]*rot_re[2] - im[8]*rot_im[2]
-let sum_im = re[6]*rot_im[0] + im[6]*rot_re[0] + re[7]*rot_im[1] + im[7]*rot_re[1] + re[8]*rot_im[2] + im[8]*rot_re[2]
-let gate_cal = sqrt(sum_re*sum_re + sum_im*sum_im)
-if gate_lock < 1 or gate_cal > gate_lock
-  echo error: the lock-order sum is missing or below the calibration-order sum
+* gate sums, lock gates at fin/4 and calibration gates at fin/4 and fin/2
+let route[0] = 3
+let route[1] = 4
+let route[2] = 5
+let route[3] = 6
+let route[4] = 7
+let route[5] = 8
+let order[0] = 0
+let order[1] = 3
+let order[2] = 3
+let m = 0
+dowhile m < 3
+  let sum_re = 0
+  let sum_im = 0
+  let k = 0
+  dowhile k < 3
+    let node = route[order[m] + k]
+    let turn_re = cos(turn[m]*k*pi/180)
+    let turn_im = sin(turn[m]*k*pi/180)
+    let sum_re = sum_re + re[node]*turn_re - im[node]*turn_im
+    let sum_im = sum_im + re[node]*turn_im + im[node]*turn_re
+    let k = k + 1
+  end
+  let sums[4 + m] = sqrt(sum_re*sum_re + sum_im*sum_im)
+  let m = m + 1
+end
+let gate_lock  = sums[4]
+let gate_cal   = sums[5]
+let gate_fin2  = sums[6]
+if gate_lock < 1 or gate_cal > gate_lock or gate_fin2 > gate_lock
+  echo error: the lock sum is missing or below a calibration sum
   let ok = 0
 end
 
-* path phase, gate minus its source
-* lock order A to 1, C to 2, B to 3; calibration order A to 1, B to 2, C to 3
-let path = vector(6)
+* path phase in lock routing, gate minus its source, A to 1, C to 2, B to 3
+let path = vector(3)
 let path[0] = phase[3] - phase[0]
 let path[1] = phase[4] - phase[2]
 let path[2] = phase[5] - phase[1]
-let path[3] = phase[6] - phase[0]
-let path[4] = phase[7] - phase[1]
-let path[5] = phase[8] - phase[2]
 let path = path - path[0]
 let path = path - 360*floor((path + 180)/360)
-let skew_lock = vecmax(path[0,2]) - vecmin(path[0,2])
-let skew_cal  = vecmax(path[3,5]) - vecmin(path[3,5])
+
+* fin amplitude of each tail gate, lock against calibration
+let step = vector(3)
+let step[0] = abs(mag[6] - mag[3])/mag[3]
+let step[1] = abs(mag[7] - mag[4])/mag[4]
+let step[2] = abs(mag[8] - mag[5])/mag[5]
 
 if ok = 0
   quit 1
@@ -163,12 +220,16 @@ end
 
 let delay_skew = vecmax(path) - vecmin(path)
 let cancel     = 20*log10(gate_cal/gate_lock)
+let cancel2    = 20*log10(gate_fin2/gate_lock)
+let mode_step  = 100*vecmax(step)
 let lock_pk    = mean(mag[3,5])
+let cal_pk     = mean(mag[6,8])
 echo delay_skew_deg = $&delay_skew
-echo lock_skew_deg = $&skew_lock
-echo cal_skew_deg = $&skew_cal
 echo cancel_db = $&cancel
+echo cancel_fin2_db = $&cancel2
+echo mode_step_pct = $&mode_step
 echo gate_pk_mv = $&lock_pk
+echo gate_cal_pk_mv = $&cal_pk
 .endc
 
 .end

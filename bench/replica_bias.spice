@@ -30,20 +30,20 @@ xdut    vdd 0 ibias ref vbn vbp  replica_bias
 * ----------------------------------------------------------------------
 
 * six load devices of 4 units
-xload1  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload2  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload3  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload4  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload5  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload6  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload1  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload2  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload3  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload4  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload5  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload6  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* three 28-unit tails, each behind a 20 kOhm gate resistor
-xrgate1 vbn gate1 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xrgate2 vbn gate2 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xrgate3 vbn gate3 0 sky130_fd_pr__res_high_po_0p35 l=18.3
-xtail1  vtail gate1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2  vtail gate2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail3  vtail gate3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three 16-unit tails, each behind its 1.2 kOhm gate resistor
+xrgate1 vbn gate1 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate2 vbn gate2 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate3 vbn gate3 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xtail1  vtail gate1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2  vtail gate2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3  vtail gate3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------
 * Known settling

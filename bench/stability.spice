@@ -161,12 +161,12 @@ rpknown2  buf_known2 ret_known2 1k
 cpknown2  ret_known2 0 {1/(twopi*40e6*1k)}
 
 vknown3   inj_known3 0 dc 0 ac 1
-eknown3   buf_known3 0 inj_known3 0 2
+eknown3   buf_known3 0 inj_known3 0 -2
 rpknown3  buf_known3 ret_known3 1k
 cpknown3  ret_known3 0 {1/(twopi*10e6*1k)}
 
 vknown4   inj_known4 0 dc 0 ac 1
-eknown4   buf_known4 0 inj_known4 0 0.5
+eknown4   buf_known4 0 inj_known4 0 -0.5
 rpknown4  buf_known4 ret_known4 1k
 cpknown4  ret_known4 0 {1/(twopi*10e6*1k)}
 
@@ -193,14 +193,17 @@ xtails  vtail vbn 0     ring_tails
 .control
 
 * ripple at the amplifier input with the reference running
-* The loop-break inductors are shorted for the transient, where their size
-* only slows the solver down.
+* The replica break is shorted and the other injection capacitors are made
+* small, so that the opened loops hold still. The transient uses Gear
+* integration because trapezoidal steps crawl on the stiff break elements.
 alter lbreak  = 1n
-alter lbuffer = 1n
-alter lconv_p = 1n
-alter lconv_n = 1n
+alter cbuffer = 1f
+alter cconv_p = 1f
+alter cconv_n = 1f
+option method=gear
 save v(xdut.vref) v(xdut.replica)
 tran 100p 800n
+option method=trap
 meas tran vref_hi  max v(xdut.vref)    from=789.6n to=800n
 meas tran vref_lo  min v(xdut.vref)    from=789.6n to=800n
 meas tran vref_avg avg v(xdut.vref)    from=789.6n to=800n
@@ -215,9 +218,9 @@ set ripple = "$&ripple_mv"
 * operating points with the loops closed through the breaks
 alter vrefdc dc = $&vref_avg
 alter lbreak  = 1e6
-alter lbuffer = 1e6
-alter lconv_p = 1e6
-alter lconv_n = 1e6
+alter cbuffer = 1
+alter cconv_p = 1
+alter cconv_n = 1
 save all
 op
 let vdd_op = v(vdd)
@@ -243,11 +246,11 @@ end
 
 ac dec 40 1k 10g
 
-* margin at every unity-gain crossing of each loop
+* margin at the first and last unity-gain crossing of each loop
 * A loop whose gain stays below unity over the sweep has no crossing and
-* no phase margin. It is reported by its gain margin, the distance of its
-* largest gain below 0 dB, gets no margin of its own, and withholds
-* phase_margin_deg below, so a loop that was not judged never passes.
+* no phase margin. It is reported by its gain margin (how far its largest
+* gain stays below 0 dB) and withholds phase_margin_deg, so a loop that
+* was not judged never passes.
 let crossed = vector(8)
 let index = 0
 foreach loop known1 known2 known3 known4 replica buffer converter_p converter_n
@@ -262,6 +265,10 @@ foreach loop known1 known2 known3 known4 replica buffer converter_p converter_n
     echo "ERROR: loop $loop stays above unity gain over the sweep"
     quit 1
   end
+  if gain_db[0] < 0 and vecmax(gain_db) > 0
+    echo "ERROR: loop $loop rises through unity gain, the loop or its break is miswired"
+    quit 1
+  end
   let gm_$loop = 0 - vecmax(gain_db)
   let pm_$loop = -1
   let fu_$loop = -1
@@ -273,6 +280,10 @@ foreach loop known1 known2 known3 known4 replica buffer converter_p converter_n
     let margin = 180 + ph_first
     if 180 + ph_last < margin
       let margin = 180 + ph_last
+    end
+    if margin > 180
+      echo "ERROR: loop $loop gave a margin of $&margin deg, beyond any loop that falls through unity"
+      quit 1
     end
     let pm_$loop = margin
     let fu_$loop = 1e-6*f_first
@@ -317,7 +328,7 @@ let index = 4
 foreach loop replica buffer converter_p converter_n
   if crossed[index] = 0
     let gain_margin = gm_$loop
-    echo "gm_$loop\_db = $&gain_margin"
+    echo "gm_{$loop}_db = $&gain_margin"
     echo "ERROR: loop $loop has no unity-gain crossing, no phase_margin_deg"
     let missing = 1
   end

@@ -7,7 +7,7 @@ import sys
 from . import bank, decks, spice
 from .measure import MeasureError
 
-SEGMENT = 11e-9
+SEGMENT = 14e-9
 
 
 def main():

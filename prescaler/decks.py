@@ -18,23 +18,70 @@ LEAD_IN = 20e-9
 # Initial state
 # ----------------------------------------------------------------------
 
-def initial_conditions(vdd):
-    """Bias nodes near their settled values and a kick on stage 1.
+BIAS_NODES = ("vbn", "vbp", "xbias.vref", "xbias.xreference.switched")
+BIAS_STOP = 1.2e-6
+BIAS_WINDOW = 10 / REFERENCE_HZ
 
-    The switched reference has no DC operating point, so the slow
-    nodes start from the value set by the unit capacitance of the
-    corner, and the reference detector starts as if ref had been
-    running. The ring starts from an offset on stage 1, because a
-    simulator holds a symmetric ring at its balanced point.
+
+def settle_bias(env, name="bias"):
+    """Settled bias nodes from a run of replica_bias alone.
+
+    The switched reference has no DC operating point and settles with a
+    time constant near 100 ns, so every transient of the whole prescaler
+    starts from the values that this short run reaches. The two last
+    windows of ten reference cycles must agree, or the run fails.
     """
-    return "\n".join([
+    vdd = env["vdd"]
+    saves = [f"v({node})" for node in BIAS_NODES]
+    text = "\n".join([
+        "* Bias settling",
+        spice.include_lines(env),
+        "vsupply  vdd      0      {vdd}",
+        "ibias    0        ibias  20u",
+        "vref     src_ref  0      pulse(0 {vdd} 1n 100p 100p {0.5/96e6-100p} {1/96e6})",
+        "rref     src_ref  ref    50",
+        "xbias    vdd 0 ibias ref vbn vbp replica_bias",
         ".param unit_cap = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}",
         ".param swing_ref = {10.5u/(96e6*105*unit_cap)}",
-        f".ic v(xdut.xbias.vref)={{{vdd}-swing_ref}}",
-        f".ic v(xdut.xbias.xreference.switched)={{{vdd}-swing_ref}}",
-        f".ic v(xdut.xbias.xreference.alive)={vdd}",
-        f".ic v(xdut.out1_p)={vdd} v(xdut.out1_n)={vdd - 0.3:.3f}",
+        f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
+        f".ic v(xbias.xreference.alive)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(BIAS_NODES),
+        f"tran 100p {BIAS_STOP:.6e} 0 200p",
+        "wrdata bias.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+        "",
     ])
+    spice.run(text, env["workdir"], name)
+    wave = spice.read_table(env["workdir"] / "bias.txt", ["time", *saves])
+    settled = {}
+    for node, column in zip(BIAS_NODES, saves):
+        late = measure.mean(wave["time"], wave[column], BIAS_STOP - BIAS_WINDOW, BIAS_STOP)
+        early = measure.mean(wave["time"], wave[column],
+                             BIAS_STOP - 2 * BIAS_WINDOW, BIAS_STOP - BIAS_WINDOW)
+        if abs(late - early) > 1e-3:
+            raise MeasureError(
+                f"bias node {node} still moves by {1e3 * (late - early):.1f} mV "
+                f"at {BIAS_STOP * 1e6:.1f} us")
+        settled[node] = late
+    return settled
+
+
+def initial_conditions(vdd, bias):
+    """Bias nodes at their settled values and a kick on stage 1.
+
+    The reference detector starts as if ref had been running. The ring
+    starts from an offset on stage 1, because a simulator holds a
+    symmetric ring at its balanced point.
+    """
+    lines = [f".ic v(xdut.{node})={value:.5f}" for node, value in bias.items()]
+    lines.append(f".ic v(xdut.xbias.xreference.alive)={vdd}")
+    lines.append(f".ic v(xdut.out1_p)={vdd} v(xdut.out1_n)={vdd - 0.3:.3f}")
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------
@@ -68,13 +115,15 @@ def code_sources(vdd, schedule):
 
 def deck(env, title, params, sources, stop, saves, extra=""):
     vdd = env["vdd"]
+    if "bias" not in env:
+        env["bias"] = settle_bias(env)
     lines = [
         f"* {title}",
         spice.include_lines(env, "spice/prescaler.spice"),
         ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
         f".include {spice.ROOT / 'bench/drive.spice'}",
         sources,
-        initial_conditions(vdd),
+        initial_conditions(vdd, env["bias"]),
         extra,
         # The default abstol and vntol stalled a 64-code sweep on a code
         # edge with "timestep too small".

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 from . import bank, decks, search, spice
 from .measure import MeasureError
@@ -23,13 +24,30 @@ def calibrate(env, fcal, amp):
     return result, frequencies, table
 
 
+def at_temperature(env, temperature):
+    """The same corner at another temperature, for a search done cold or hot."""
+    header = Path(env["header"]).read_text()
+    lines = header.splitlines()
+    found = [i for i, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(found) != 1:
+        raise spice.SimulationError(f"{env['header']} has {len(found)} .temp lines, 1 expected")
+    lines[found[0]] = f".temp {temperature:g}"
+    workdir = env["workdir"] / "calibration"
+    workdir.mkdir(parents=True, exist_ok=True)
+    copy = workdir / "header.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return {**env, "header": str(copy), "workdir": workdir}
+
+
 def main():
     env = spice.environment()
     fin = spice.parameter("fin", 2.45e9)
     fcal = spice.parameter("fcal", fin)
     amp = spice.parameter("amp", 0.4)
+    tcal = spice.parameter("tcal", None)
 
-    result, frequencies, table = calibrate(env, fcal, amp)
+    env_cal = env if tcal is None else at_temperature(env, tcal)
+    result, frequencies, table = calibrate(env_cal, fcal, amp)
     for code, frequency in zip(bank.SWEEP_CODES, frequencies):
         print(f"sweep_mhz_{code} = {frequency / 1e6:.3f}")
     figures = decks.lock(env, result.code, fin, amp)

@@ -9,7 +9,7 @@ xcore     vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
 +         gate1_p inv1_p gate1_n inv1_n gate2_p inv2_p gate2_n inv2_n
 +         gate3_p inv3_p gate3_n inv3_n cml_to_cmos_core
 
-* input self-bias
+* Input self-bias, about 87 kOhm
 xrf1p     inv1_p    gate1_p   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xrf1n     inv1_n    gate1_n   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xrf2p     inv2_p    gate2_p   vss  sky130_fd_pr__res_high_po_0p35 l=100

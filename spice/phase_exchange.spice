@@ -27,7 +27,9 @@ xgate_3b  buf_b path_3 inj_en   inj_en_b vdd vss phase_exchange_gate
 xgate_3a  buf_a path_3 inj_en_b inj_en   vdd vss phase_exchange_gate
 
 * Dummy paths
-* A takes two dummies in lock, B and C take two always.
+* A takes two dummies in lock. B and C take two always and a third in
+* calibration, so every buffer drives three paths and carries three off
+* gates in either mode.
 xgate_da2 buf_a dummy_a2 inj_en   inj_en_b vdd vss phase_exchange_gate
 xgate_da3 buf_a dummy_a3 inj_en   inj_en_b vdd vss phase_exchange_gate
 xgate_db1 buf_b dummy_b1 vdd      vss      vdd vss phase_exchange_gate
@@ -35,14 +37,14 @@ xgate_db2 buf_b dummy_b2 vdd      vss      vdd vss phase_exchange_gate
 xgate_dc1 buf_c dummy_c1 vdd      vss      vdd vss phase_exchange_gate
 xgate_dc2 buf_c dummy_c2 vdd      vss      vdd vss phase_exchange_gate
 
+xgate_db3 buf_b dummy_b3 inj_en_b inj_en   vdd vss phase_exchange_gate
+xgate_dc3 buf_c dummy_c3 inj_en_b inj_en   vdd vss phase_exchange_gate
+
 * Off gates on B and C
-* They match the three off gates that A carries in either mode.
 xgate_xb1 buf_b dummy_b1 vss      vdd      vdd vss phase_exchange_gate
 xgate_xb2 buf_b dummy_b2 vss      vdd      vdd vss phase_exchange_gate
-xgate_xb3 buf_b dummy_b1 vss      vdd      vdd vss phase_exchange_gate
 xgate_xc1 buf_c dummy_c1 vss      vdd      vdd vss phase_exchange_gate
 xgate_xc2 buf_c dummy_c2 vss      vdd      vdd vss phase_exchange_gate
-xgate_xc3 buf_c dummy_c1 vss      vdd      vdd vss phase_exchange_gate
 
 * Tail couplings
 xcouple_1 path_1 gate_1 vbn vss phase_exchange_coupling
@@ -56,6 +58,8 @@ xdummy_b1 dummy_b1 vbn vss phase_exchange_dummy
 xdummy_b2 dummy_b2 vbn vss phase_exchange_dummy
 xdummy_c1 dummy_c1 vbn vss phase_exchange_dummy
 xdummy_c2 dummy_c2 vbn vss phase_exchange_dummy
+xdummy_b3 dummy_b3 vbn vss phase_exchange_dummy
+xdummy_c3 dummy_c3 vbn vss phase_exchange_dummy
 
 .ends phase_exchange
 
