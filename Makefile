@@ -15,6 +15,7 @@ lock:
 test: pytest signoff
 
 pytest:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet "pytest>=7"
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -11,7 +11,7 @@ from .measure import MeasureError
 REFERENCE_HZ = 96e6
 EDGE = 100e-12
 SETTLE = 3e-9
-LEAD_IN = 20e-9
+LEAD_IN = 40e-9
 
 
 # ----------------------------------------------------------------------

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------
+# test_decks.py  Logic sources, header copies and residual
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from prescaler import calibration, decks, lock, spice
+from prescaler.measure import MeasureError
+
+
+def points(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    values = [float(x) for x in body]
+    return list(zip(values[0::2], values[1::2]))
+
+
+# ----------------------------------------------------------------------
+# Logic sources
+# ----------------------------------------------------------------------
+
+def test_level_source_edges():
+    line = decks.level_source("inj_en", "inj_en", 1.8, [(0.0, 0), (15e-9, 1)])
+    assert line.startswith("vinj_en inj_en 0 pwl(")
+    expected = [0.0, 0.0, 15e-9, 0.0, 15e-9 + decks.EDGE, 1.8]
+    assert np.ravel(points(line)) == pytest.approx(expected)
+
+
+def test_level_source_holds_a_repeated_level():
+    line = decks.level_source("b", "b", 1.8, [(0.0, 1), (5e-9, 1), (9e-9, 0)])
+    expected = [0.0, 1.8, 9e-9, 1.8, 9e-9 + decks.EDGE, 0.0]
+    assert np.ravel(points(line)) == pytest.approx(expected)
+
+
+def test_code_sources_carry_each_bit():
+    text = decks.code_sources(1.8, [(0.0, 5), (10e-9, 2)])
+    lines = text.splitlines()
+    assert len(lines) == 6
+    first = {int(l.split()[0][len("vcode_"):]): points(l)[0][1] for l in lines}
+    assert first == {0: 1.8, 1: 0.0, 2: 1.8, 3: 0.0, 4: 0.0, 5: 0.0}
+    last = {int(l.split()[0][len("vcode_"):]): points(l)[-1][1] for l in lines}
+    assert last == {0: 0.0, 1: 1.8, 2: 0.0, 3: 0.0, 4: 0.0, 5: 0.0}
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(MeasureError):
+        decks.code_sources(1.8, [(0.0, 64)])
+
+
+# ----------------------------------------------------------------------
+# Calibration temperature and residual
+# ----------------------------------------------------------------------
+
+def header(tmp_path, text):
+    path = tmp_path / "header.spice"
+    path.write_text(text)
+    return {"header": str(path), "workdir": tmp_path}
+
+
+def test_header_at_another_temperature(tmp_path):
+    env = header(tmp_path, "* corner\n.include models.spice\n.temp 105\n.param vdd=1.62\n")
+    cold = lock.at_temperature(env, -40)
+    text = Path(cold["header"]).read_text()
+    assert ".temp -40\n" in text and ".temp 105" not in text
+    assert ".param vdd=1.62" in text
+    assert Path(env["header"]).read_text().count(".temp 105") == 1
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n", ".temp 27\n.temp 105\n"])
+def test_header_without_one_temperature_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        lock.at_temperature(header(tmp_path, text), -40)
+
+
+def test_residual_sign_and_size():
+    table = np.full(64, 1 / 612.5e6)
+    table[10] = 1 / 618.625e6
+    table[11] = 1 / 606.375e6
+    assert calibration.residual_pct(table, 10, 2.45e9) == pytest.approx(1.0)
+    assert calibration.residual_pct(table, 11, 2.45e9) == pytest.approx(-1.0)
+    assert calibration.residual_pct(table, 0, 2.45e9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_band_grid():
+    assert len(calibration.BAND) == 41
+    assert calibration.BAND[0] == pytest.approx(2.35e9)
+    assert calibration.BAND[-1] == pytest.approx(2.55e9)

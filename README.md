@@ -1,0 +1,109 @@
+# domil prescaler
+
+A self-calibrating, three-phase injection-locked divide-by-4 prescaler in
+SKY130. It takes the three 120-degree phases of a 2.35 to 2.55 GHz ring
+VCO and delivers a CMOS clock at exactly fin/4 (612.5 MHz at 2.45 GHz)
+after a start-up calibration. A three-stage CML ring runs near fin/4, and
+every NMOS tail carries one input phase. At start-up a successive
+approximation search sets a 6-bit MIM bank with injection arranged so that
+it exerts no net pull, and the ring then locks with only the residual of
+the search to pull in.
+
+## 1. Block diagram
+
+The signal path is shown below.
+
+```
+in_a ─ input_buffer ─┐                          ┌─────────── ring_core ────────────┐
+in_b ─ input_buffer ─┼─ phase_exchange ─ tails ─┤ stage 1 → stage 2 → stage 3 ─┐   ├─ cml_to_cmos ─ clk_out
+in_c ─ input_buffer ─┘  (inj_en)                │ 6-bit MIM bank on each output │   │   (20 fF)
+                                                │ lock trim on inj_en           │   │
+ibias (20 uA) ─ replica_bias ─ vbn, vbp ────────┘                               ┘   │
+ref (96 MHz) ──┴──────────── calibrator ─ code[5:0], inj_en         clk_out ─ ring_counter
+```
+
+| Block | File | Function |
+|---|---|---|
+| input_buffer (x3) | spice/input_buffer.spice | AC-coupled self-biased inverter, split nfet and pfet gates |
+| phase_exchange | spice/phase_exchange.spice | A, C, B to tails 1, 2, 3 in lock, A to every tail in calibration, 16 fF coupling to each tail gate |
+| ring_core | spice/ring_core.spice | three CML stages with PMOS triode loads, 6-bit bank and lock trim on every output |
+| replica_bias | spice/replica_bias.spice | tail mirror, switched-capacitor swing reference, OTA and quarter-size replica stage |
+| cml_to_cmos | spice/cml_to_cmos.spice | AC-coupled self-biased inverters on stage 3, keepers, output chain, dummies on stages 1 and 2 |
+| calibrator | rtl/calibrator.sv | reset synchroniser, six-trial search, nearest of codes c and c + 1, range_error |
+| ring_counter | rtl/ring_counter.sv | two-bit Johnson counter, clock gate, 8-bit upper counter |
+
+Two departures from the plan were forced by simulation and are kept as
+design notes (doc/notes). Calibration drives every tail from buffer A,
+because input order lines up the fin/2 pull and the ring ran at fin/2.
+Three bank units per output are switched in during calibration and out in
+lock, because lock order pulls the ring below the frequency that the
+search measures.
+
+## 2. Ports
+
+The ports of the prescaler and its logic are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in_a, in_b, in_c | input | fin, B lagging A and C lagging B by 120 degrees, 400 mV peak nominal, 200 mV minimum |
+| ibias | input | 20 uA into the pin |
+| ref | input | 96 MHz CMOS reference, needed whenever the ring runs |
+| code[5:0], inj_en | input | from the calibrator |
+| clk_out | output | fin/4, CMOS, 20 fF load and the ring counter |
+| rst_n | input (logic) | must stay low until supply, ref and the three inputs have been present for at least 2 us |
+| target[9:0] | input (logic) | round(fin / 6 MHz): 392, 408 and 425 at 2.35, 2.45 and 2.55 GHz |
+| done, range_error | output (logic) | search finished, and target outside the bank |
+
+## 3. Results
+
+The table below gives the rows of the specification as the last whole
+sign-off run (runs/ci_run.txt, `signoff run signoff/prescaler.toml`)
+printed them. Every analog figure comes from the schematic with estimated
+wire loads. Residual and search time come from the calibration model (the
+bank fit of a transistor sweep) driven by the logic in Icarus. No layout
+is drawn yet, so no figure is extracted.
+
+RESULTS_TABLE
+
+Rows not met, and every part not built yet, are listed with their reasons
+in signoff/pending.
+
+## 4. Use
+
+The tools below must be on the machine: `signoff` (the project's sign-off
+command), ngspice, Icarus Verilog (iverilog, vvp), Python 3.10 or newer
+with NumPy, and the SKY130 PDK under $PDK_ROOT.
+
+The prescaler calibrated and locked at 2.45 GHz at the typical corner,
+printing its figures:
+
+    make lock
+
+The tests (pytest, then `signoff run` on every configuration in signoff/,
+then signoff/pending):
+
+    make test
+
+`make test` installs pytest if it is missing. `.ci/run` installs what the
+tests use and calls `make test`.
+
+## 5. Sign-off
+
+`signoff` is the project's sign-off command, and the project needs it.
+Only its last line SIGNOFF PASS means signed off. Today the run ends in
+SIGNOFF OPEN or FAIL, because the rows and parts in signoff/pending are
+not met or not built yet. signoff/pending lists every one of them.
+
+## 6. Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | the five blocks and the top level (prescaler.spice) |
+| rtl/ | calibrator, ring counter, clock gate and the logic top |
+| bench/ | block benches, stability and start-up decks, the logic testbenches |
+| prescaler/ | Python benches: lock, bank, calibration, drive shift, logic, and their measurements |
+| tests/ | pytest tests, test cases and planted faults |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+| runs/ | recorded runs, each with the command that made it |
