@@ -111,8 +111,10 @@ the plan and were checked here by simulation where a part exists. Rows
        over the capacitor corners), and no row measures it.
      - Moderate
      - None yet. C_ref stays built from units so that f0 tracks C_L. The
-       replica swing is printed by the bias bench at every corner
-       (swing_mv, 535 mV at ss_cold).
+       bias bench prints the held swing (swing_mv: 400 mV at tt, 535 mV
+       at ss_cold and 320 mV at ff_cold from signoff sim at those
+       corners). No row judges it, and the larger swing at cap low is a
+       suspect in the ss_cold bank failure.
      - swing_mv of the bias bench, printed and not judged.
    * - 13
      - Reset released before the bias settles can end a search on a

@@ -64,7 +64,26 @@ wire loads. Residual and search time come from the calibration model (the
 bank fit of a transistor sweep) driven by the logic in Icarus. No layout
 is drawn yet, so no figure is extracted.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| lock_typical (drift at 2.45 GHz) | at most 10 deg | 4.2 deg | tt | met |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 1.4 to 4.2 deg | tt, ss_hot, ss_hot_hicap | met there, missed at ss_cold (137 deg) and ff_cold (5941 deg, unlocked) |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 1.6 to 4.3 deg | tt, ss_hot, ss_hot_hicap | met there, missed at ss_cold (104 deg) and ff_cold |
+| sensitivity (200 mV per phase) | at most 10 deg | 4.6 to 5.9 deg | tt, ss_hot, ff_cold | met there, missed at ss_cold and ss_hot_hicap |
+| duty | 45 to 55% | 49.7 to 51.0% | five corners | met |
+| supply_current | at most 5 mA | 2.14 mA | tt | met |
+| lock_mismatch | at most 10 deg | 3.3 to 39.7 deg | tt, 10 samples | missed in 8 samples |
+| duty_mismatch | 45 to 55% | 48.3 to 51.0% | tt, 10 samples | met |
+| bank_step | at most 1.3% | 1.16 to 1.53% | tt, ss_hot, ss_hot_hicap, ff_cold | missed (1.31% at tt), not measured at ss_cold |
+| bank_span | at least 1.6 | 1.55 to 1.82 | tt, ss_hot, ss_hot_hicap, ff_cold | missed at ss_hot, not measured at ss_cold |
+| stability (phase margin) | at least 60 deg | 68.8 deg at tt, 24.7 deg at ss_cold | four corners | missed, deck stops at ss_hot_hicap |
+| startup | at most 2 us | 0.64 to 0.93 us | five corners | met |
+| residual (model driven by the logic) | within 1% | -0.57 to +0.74% | tt, ss_hot, ss_hot_hicap, ff_cold | met there, missed at ss_cold (12.2%) |
+| search_time | at most 5 us | 4.28 us | five corners | met |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
+| model_agreement, flow rows | | | | not built yet |
+| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 1.5 to 3.8 deg at ss_hot and at 2.352 GHz at tt and ss_cold | | missed elsewhere |
+| calibration_yield (stretch) | | | | not built yet |
 
 Rows not met, and every part not built yet, are listed with their reasons
 in signoff/pending.
