@@ -2,10 +2,7 @@
 # bank_sweep.py  Free-running frequency of all 64 codes
 # ----------------------------------------------------------------------
 
-import sys
-
 from . import bank, decks, spice
-from .measure import MeasureError
 
 SEGMENT = 14e-9
 
@@ -25,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"bank bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "bank")

@@ -2,8 +2,6 @@
 # calibration.py  Residual and search time over the band
 # ----------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from . import bank, decks, search, spice
@@ -38,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, spice.SimulationError, search.LogicError, ValueError) as error:
-        print(f"calibration bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "calibration", search.LogicError)

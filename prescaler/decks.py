@@ -45,16 +45,7 @@ def settle_bias(env, name="bias"):
         ".param swing_ref = {10.5u/(96e6*105*unit_cap)}",
         f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
         f".ic v(xbias.xreference.alive)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(BIAS_NODES),
-        f"tran 100p {BIAS_STOP:.6e} 0 200p",
-        "wrdata bias.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
+        *spice.transient(BIAS_NODES, "100p", BIAS_STOP, "200p", "bias.txt", saves),
     ])
     spice.run(text, env["workdir"], name)
     wave = spice.read_table(env["workdir"] / "bias.txt", ["time", *saves])
@@ -128,16 +119,7 @@ def deck(env, title, params, sources, stop, saves, extra=""):
         # The default abstol and vntol stalled a 64-code sweep on a code
         # edge with "timestep too small".
         ".options method=gear maxord=2 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran 5p {stop:.6e} 0 10p",
-        "wrdata wave.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
+        *spice.transient(saves, "5p", stop, "10p", "wave.txt"),
     ]
     return "\n".join(lines)
 

@@ -2,10 +2,7 @@
 # drive_shift.py  Free-running frequency with and without input drive
 # ----------------------------------------------------------------------
 
-import sys
-
 from . import decks, spice
-from .measure import MeasureError
 
 CODES = (8, 24, 40)
 SEGMENT = 20e-9
@@ -26,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"drive bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "drive")

@@ -2,7 +2,6 @@
 # lock.py  Calibrate on the model, then lock on transistors
 # ----------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 from . import bank, decks, search, spice
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, spice.SimulationError, search.LogicError, ValueError) as error:
-        print(f"lock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "lock", search.LogicError)

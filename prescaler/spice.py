@@ -4,6 +4,7 @@
 
 import os
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -79,6 +80,31 @@ def run(deck_text, workdir, name):
         if marker in text:
             raise SimulationError(f"ngspice reported '{marker}'; see {log}")
     return text
+
+
+def transient(saves, step, stop, max_step, wave, written=None):
+    """Control block of a batch transient that writes its vectors to wave."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {step} {stop:.6e} 0 {max_step}",
+        f"wrdata {wave} " + " ".join(written or saves),
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def bench_main(main, name, *errors):
+    """Run a command bench; a failure exits 1 with its reason."""
+    try:
+        main()
+    except (MeasureError, SimulationError, ValueError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def include_lines(env, *files):
