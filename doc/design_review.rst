@@ -111,11 +111,11 @@ the plan and were checked here by simulation where a part exists. Rows
        over the capacitor corners), and no row measures it.
      - Moderate
      - None yet. C_ref stays built from units so that f0 tracks C_L. The
-       bias bench prints the held swing (swing_mv: 400 mV at tt, 535 mV
-       at ss_cold and 320 mV at ff_cold from signoff sim at those
-       corners). No row judges it, and the larger swing at cap low is a
-       suspect in the ss_cold bank failure.
-     - swing_mv of the bias bench, printed and not judged.
+       held swing is 400 mV at tt, 517 and 535 mV at the cap-low corners
+       and 320 mV at ff_cold (bias bench, signoff sim), and the larger
+       swing at cap low is a suspect in the ss_cold bank failure.
+     - The own row replica_swing (400 mV within 15%) at the five
+       corners, pending.
    * - 13
      - Reset released before the bias settles can end a search on a
        wrong code with range_error low.
