@@ -58,8 +58,8 @@ The ports of the prescaler and its logic are listed below.
 ## 3. Results
 
 The table below gives the rows of the specification as the last whole
-sign-off run (runs/ci_run.txt, `signoff run signoff/prescaler.toml`)
-printed them. Every analog figure comes from the schematic with estimated
+sign-off run (runs/ci_run.txt, `signoff run signoff/prescaler.toml`
+called by `.ci/run` on a clean clone) printed them. Every analog figure comes from the schematic with estimated
 wire loads. Residual and search time come from the calibration model (the
 bank fit of a transistor sweep) driven by the logic in Icarus. No layout
 is drawn yet, so no figure is extracted.
@@ -77,7 +77,7 @@ is drawn yet, so no figure is extracted.
 | bank_step | at most 1.3% | 1.16 to 1.53% | tt, ss_hot, ss_hot_hicap, ff_cold | missed (1.31% at tt), not measured at ss_cold |
 | bank_span | at least 1.6 | 1.55 to 1.82 | tt, ss_hot, ss_hot_hicap, ff_cold | missed at ss_hot, not measured at ss_cold |
 | stability (phase margin) | at least 60 deg | 68.8 deg at tt, 24.7 deg at ss_cold | four corners | missed, deck stops at ss_hot_hicap |
-| replica_swing (own row) | 340 to 460 mV | 400 mV at tt, 320 to 535 mV elsewhere | five corners (signoff sim) | missed at the four other corners |
+| replica_swing (own row) | 340 to 460 mV | 400 mV at tt, 320 to 535 mV elsewhere | five corners | missed at the four other corners |
 | startup | at most 2 us | 0.64 to 0.93 us | five corners | met |
 | residual (model driven by the logic) | within 1% | -0.57 to +0.74% | tt, ss_hot, ss_hot_hicap, ff_cold | met there, missed at ss_cold (12.2%) |
 | search_time | at most 5 us | 4.28 us | five corners | met |

@@ -5,7 +5,7 @@ files were written by signoff and copied here unchanged.
 
 | File | Made by |
 |---|---|
-| ci_run.txt | `signoff run signoff/prescaler.toml`, its printed output |
+| ci_run.txt | `bash .ci/run` on a clean clone with an empty HOME, the part that `signoff run signoff/prescaler.toml` printed |
 | ci_table.md, ci_values.csv | the same run, build/signoff/prescaler/spec/table.md and values.csv |
 | ci_cpu_minutes.md | the same run, the run folders' write times |
 | f0_drive_removed.md | `signoff sim signoff/prescaler.toml drive --corner tt` |

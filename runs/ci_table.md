@@ -23,3 +23,4 @@
 | Calibration yield over 1000 model draws of process and mismatch | at least 99 |  | % |  |  |  | not measured (stretch) |
 | Lock at 2.352 and 2.548 GHz with the 2.45 GHz code (±4%) | at most 10 | 7305.9 | deg | ff_cold amp=0.4 fcal=2450000000.0 fin=2548000000.0 | 1.543 | 7305.9 | missed on the schematic (stretch) |
 | Locked at 2.45 GHz with the code found at the other temperature extreme | at most 10 | 39.708 | deg | ss_cold amp=0.4 fin=2450000000.0 tcal=-40 | 2.839 | 39.708 | missed on the schematic |
+| Swing held by the replica bias, 400 mV within 15% | at least 340, at most 460 | 534.53 | mV | ss_cold | 320.04 | 534.53 | missed on the schematic |
