@@ -58,11 +58,12 @@ The ports of the prescaler and its logic are listed below.
 ## 3. Results
 
 The table below gives the rows of the specification as the last whole
-sign-off run (runs/ci_run.txt, `signoff run signoff/prescaler.toml`
-called by `.ci/run` on a clean clone) printed them. Every analog figure comes from the schematic with estimated
-wire loads. Residual and search time come from the calibration model (the
-bank fit of a transistor sweep) driven by the logic in Icarus. No layout
-is drawn yet, so no figure is extracted.
+sign-off run printed them (runs/ci_run.txt, `signoff run
+signoff/prescaler.toml` called by `.ci/run` on a clean clone). Every
+analog figure comes from the schematic with estimated wire loads.
+Residual and search time come from the calibration model (the bank fit of
+a transistor sweep) driven by the logic in Icarus. No layout is drawn
+yet, so no figure is extracted.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
