@@ -113,8 +113,8 @@ tests use and calls `make test`.
 
 `signoff` is the project's sign-off command, and the project needs it.
 Only its last line SIGNOFF PASS means signed off. Today the run ends in
-SIGNOFF OPEN or FAIL, because the rows and parts in signoff/pending are
-not met or not built yet. signoff/pending lists every one of them.
+SIGNOFF OPEN, because the rows and parts in signoff/pending are not met
+or not built yet. signoff/pending lists every one of them.
 
 ## 6. Repository
 
