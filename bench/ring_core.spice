@@ -23,14 +23,13 @@ vcode_3  code_3  0  {vdd*(floor(code/8)%2)}
 vcode_4  code_4  0  {vdd*(floor(code/16)%2)}
 vcode_5  code_5  0  {vdd*(floor(code/32)%2)}
 
-xring    vdd_ring 0 vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
+xring    vdd_ring 0 vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
 +        0 out1_p out1_n out2_p out2_n out3_p out3_n ring_core
 xconv    vdd 0 out1_p out1_n out2_p out2_n out3_p out3_n clk_out cml_to_cmos
 cload    clk_out 0 20f
 
 * Start near the settled bias
-.param unit_cap  = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}
-.param swing_ref = {10.5u/(96e6*105*unit_cap)}
+.include swing_reference.spice
 .ic v(xbias.vref)={vdd-swing_ref} v(xbias.xreference.switched)={vdd-swing_ref}
 .ic v(xbias.xreference.alive)={vdd}
 .ic v(out1_p)={vdd} v(out1_n)={vdd-0.3}

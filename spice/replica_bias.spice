@@ -11,6 +11,11 @@
 * the two ports cannot share a net.
 xdiode  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrfeed  ibias vbn   vss sky130_fd_pr__res_high_po_0p35 l=4.6
+
+* vbn decoupling
+* Eleven tail-gate resistors return through vbn, so it must be an AC
+* ground at fin and at 96 MHz.
+xcvbn   vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cwire   vbn vss 20f
 .ends replica_bias_mirror
 
@@ -18,10 +23,10 @@ cwire   vbn vss 20f
 * Swing reference
 * ----------------------------------------------------------------------
 
-* vref = vdd - I_sink / (96 MHz * C_ref). C_ref is made of the same MIM
-* unit as the ring's load and bank, so the swing tracks the ring's C_L.
-* C_ref is 105 units rather than 98 because the sink's drain sits about
-* 0.5 V above the diode's and carries 10.5 uA.
+* vref = vdd - I_sink / (96 MHz * C_ref). C_ref is one MIM plate, which
+* moves about 12% over the capacitor corners, where a 1 um unit moves +31%
+* and -25%. It is 278 fF rather than 260 fF because the sink's drain sits
+* about 0.5 V above the diode's and carries 10.5 uA.
 .subckt replica_bias_reference vdd vss ref vbn vref
 
 * non-overlapping phases
@@ -53,10 +58,16 @@ xd2n    p2_dly phi2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * at ss and 1.62 V, so it is three times the reset switch.
 xdump   flying phi1_b switched vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xreset  flying phi2_b vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcref   flying vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=105
+xcref   flying vdd sky130_fd_pr__cap_mim_m3_1 w=11.63 l=11.63
+
+* sink gate filter, about 20 MHz
+* The switched node kicks the sink's gate through its Cgd every reference
+* edge, so the gate is filtered rather than tied to vbn.
+xrsink  vbn sink_gate vss sky130_fd_pr__res_high_po_0p35 l=20
+xcsink  sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * 1 unit sink and 2 pF node
-xsink   switched vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink   switched sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcnode  switched vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * 2 MHz low-pass
@@ -110,12 +121,13 @@ cwire   vbp vss 20f
 * Replica half stage
 * ----------------------------------------------------------------------
 
-* One load unit, a quarter of the ring's 32 um pair device and a 4-unit
-* tail, so the replica tail sits at the ring tail's drain voltage.
+* Half a ring stage side, built from the ring's own fingers: one load
+* finger, two 8 um pair fingers and half the ring's tail and cross tail,
+* so the replica tail sits at the ring tail's drain voltage.
 .subckt replica_bias_stage vdd vss vbn vbp replica
-xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 .ends replica_bias_stage
 
 * ----------------------------------------------------------------------
