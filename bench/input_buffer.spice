@@ -8,30 +8,31 @@
 * Injection path with stand-in tails
 * ----------------------------------------------------------------------
 
-* Stand-in tails of 16 units load the paths. Their drains sit 0.85 V
-* below vdd behind about 250 Ohm, as the pair's common source node does
-* in the ring. The ring itself is not used as the load because
-* its fourth harmonic reaches the tail gates through the tail's Cgd and
-* lands on fin once the ring locks, which would read as path skew.
-.subckt injection_path vdd vss in_a in_b in_c inj_en gate_1 gate_2 gate_3 vdd_a vdd_b vdd_c
-xbuf_a  vdd_a vss in_a buf_a input_buffer
-xbuf_b  vdd_b vss in_b buf_b input_buffer
-xbuf_c  vdd_c vss in_c buf_c input_buffer
-xexch   vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_exchange
+* The stand-in tails are the ring's injection devices. Their drains are
+* held 0.85 V below vdd, near the stage's tail node in the ring, behind
+* about 250 Ohm. The ring itself is not used as the load because its
+* fourth harmonic reaches the tail gates through the Cgd and lands on fin
+* once the ring locks, which would read as path skew.
+.subckt injection_path vdd vss in_a in_b in_c inj_en gate_1 gate_2 gate_3 vdd_a vdd_b vdd_c vdd_x
+xbuf_a   vdd_a vss vbn in_a buf_a input_buffer
+xbuf_b   vdd_b vss vbn in_b buf_b input_buffer
+xbuf_c   vdd_c vss vbn in_c buf_c input_buffer
+xexch    vdd_x vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_exchange
 
-* tail bias diode, 20 uA into two units
-ibias   vdd vbn 20u
-xmbias  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cvbn    vbn vss 20f
+* tail bias diode, 20 uA into two units, decoupled as in replica_bias
+ibias    vdd vbn 20u
+xmbias   vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvbn    vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cvbn     vbn vss 20f
 
-* stand-in tails
-vdrain  drain vss {vdd-0.85}
-rtail1  drain tail_1 250
-rtail2  drain tail_2 250
-rtail3  drain tail_3 250
-xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stand-in tails, sized as xinject in ring_core_stage
+vdrain   drain vss {vdd-0.85}
+rtail_1  drain tail_1 250
+rtail_2  drain tail_2 250
+rtail_3  drain tail_3 250
+xinject_1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends injection_path
 
 * ----------------------------------------------------------------------
@@ -42,6 +43,7 @@ vdd     vdd    0 {vdd}
 vdd_a   vdd_a  0 {vdd}
 vdd_b   vdd_b  0 {vdd}
 vdd_c   vdd_c  0 {vdd}
+vdd_x   vdd_x  0 {vdd}
 
 * 400 mV peak per phase, B lagging A by 120 deg
 * B and C are delayed rather than phase shifted, so every source starts
@@ -66,8 +68,8 @@ rslc    slow_c low_c 50
 * Paths in lock order
 * ----------------------------------------------------------------------
 
-xnom    vdd 0 in_a in_b in_c vdd gate_1 gate_2 gate_3 vdd_a vdd_b vdd_c injection_path
-xlow    vdd 0 low_a low_b low_c vdd low_1 low_2 low_3 vdd vdd vdd injection_path
+xnom    vdd 0 in_a in_b in_c vdd gate_1 gate_2 gate_3 vdd_a vdd_b vdd_c vdd_x injection_path
+xlow    vdd 0 low_a low_b low_c vdd low_1 low_2 low_3 vdd vdd vdd vdd injection_path
 
 * ----------------------------------------------------------------------
 * Measurement
@@ -76,9 +78,8 @@ xlow    vdd 0 low_a low_b low_c vdd low_1 low_2 low_3 vdd vdd vdd injection_path
 * Phasors are taken over whole input periods of a uniformly resampled
 * record. The ideal source EMFs are measured alongside as a known answer,
 * and the deck exits non-zero without figures when any check fails.
-* Starting the inputs pulls vbn down through the coupling capacitors, and
-* the 20 uA diode needs about 40 periods to restore it at ss_cold, so the
-* window is the last 8 of 60 periods.
+* The buffers' bias nodes shift once the inputs start and settle over
+* tens of periods at ss_cold, so the window is the last 8 of 60 periods.
 .control
 let fin     = 2.45e9
 let periods = 60
@@ -86,9 +87,9 @@ let window  = 8
 let steps   = 64
 let dt      = 1/(fin*steps)
 let tstop   = periods/fin
-save v(src_a) v(src_b) v(src_c) v(slow_a) gate_1 gate_2 gate_3 low_1 low_2 low_3 i(vdd_a) i(vdd_b) i(vdd_c)
+save v(src_a) v(src_b) v(src_c) v(slow_a) gate_1 gate_2 gate_3 low_1 low_2 low_3 i(vdd_a) i(vdd_b) i(vdd_c) i(vdd_x)
 tran $&dt $&tstop 0 $&dt
-linearize v(src_a) v(src_b) v(src_c) v(slow_a) v(gate_1) v(gate_2) v(gate_3) v(low_1) v(low_2) v(low_3) i(vdd_a) i(vdd_b) i(vdd_c)
+linearize v(src_a) v(src_b) v(src_c) v(slow_a) v(gate_1) v(gate_2) v(gate_3) v(low_1) v(low_2) v(low_3) i(vdd_a) i(vdd_b) i(vdd_c) i(vdd_x)
 
 let n      = length(time)
 let first  = n - 1 - window*steps
@@ -142,8 +143,9 @@ let idd = vector(3)
 let idd[0] = 0 - mean(i(vdd_a)[first,last])
 let idd[1] = 0 - mean(i(vdd_b)[first,last])
 let idd[2] = 0 - mean(i(vdd_c)[first,last])
-if vecmin(idd) < 1e-6
-  echo error: no buffer supply current
+let idd_exchange = 0 - mean(i(vdd_x)[first,last])
+if vecmin(idd) < 1e-6 or idd_exchange < 1e-6
+  echo error: no buffer or exchange supply current
   let ok = 0
 end
 
@@ -152,6 +154,7 @@ if ok = 0
 end
 
 let idd_ma     = 1000*vecmax(idd)
+let idd_path   = 1000*(vecmax(idd) + idd_exchange/3)
 let gate_pk    = (mag[4] + mag[5] + mag[6])/3
 let gate_pk200 = (mag[7] + mag[8] + mag[9])/3
 let gate_min   = vecmin(mag[4,6])
@@ -159,6 +162,7 @@ let path_1     = path[0]
 let path_2     = path[1]
 let path_3     = path[2]
 echo idd_ma = $&idd_ma
+echo idd_path_ma = $&idd_path
 echo gate_pk_mv = $&gate_pk
 echo gate_min_mv = $&gate_min
 echo gate_pk_200_mv = $&gate_pk200

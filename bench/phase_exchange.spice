@@ -8,30 +8,31 @@
 * Injection path with stand-in tails
 * ----------------------------------------------------------------------
 
-* Stand-in tails of 16 units load the paths. Their drains sit 0.85 V
-* below vdd behind about 250 Ohm, as the pair's common source node does
-* in the ring. The ring itself is not used as the load because
-* its fourth harmonic reaches the tail gates through the tail's Cgd and
-* lands on fin once the ring locks, which would read as path skew.
+* The stand-in tails are the ring's injection devices. Their drains are
+* held 0.85 V below vdd, near the stage's tail node in the ring, behind
+* about 250 Ohm. The ring itself is not used as the load because its
+* fourth harmonic reaches the tail gates through the Cgd and lands on fin
+* once the ring locks, which would read as path skew.
 .subckt injection_path vdd vss in_a in_b in_c inj_en gate_1 gate_2 gate_3
-xbuf_a  vdd vss in_a buf_a input_buffer
-xbuf_b  vdd vss in_b buf_b input_buffer
-xbuf_c  vdd vss in_c buf_c input_buffer
-xexch   vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_exchange
+xbuf_a   vdd vss vbn in_a buf_a input_buffer
+xbuf_b   vdd vss vbn in_b buf_b input_buffer
+xbuf_c   vdd vss vbn in_c buf_c input_buffer
+xexch    vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_exchange
 
-* tail bias diode, 20 uA into two units
-ibias   vdd vbn 20u
-xmbias  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cvbn    vbn vss 20f
+* tail bias diode, 20 uA into two units, decoupled as in replica_bias
+ibias    vdd vbn 20u
+xmbias   vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvbn    vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cvbn     vbn vss 20f
 
-* stand-in tails
-vdrain  drain vss {vdd-0.85}
-rtail1  drain tail_1 250
-rtail2  drain tail_2 250
-rtail3  drain tail_3 250
-xmtail1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stand-in tails, sized as xinject in ring_core_stage
+vdrain   drain vss {vdd-0.85}
+rtail_1  drain tail_1 250
+rtail_2  drain tail_2 250
+rtail_3  drain tail_3 250
+xinject_1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends injection_path
 
 * ----------------------------------------------------------------------
@@ -67,9 +68,8 @@ xcal    vdd 0 cal_a cal_b cal_c 0   cal_1  cal_2  cal_3  injection_path
 * Phasors are taken over whole input periods of a uniformly resampled
 * record. The ideal source EMFs go through the same sums as a known
 * answer, and the deck exits non-zero without figures when a check fails.
-* Starting the inputs pulls vbn down through the coupling capacitors, and
-* the 20 uA diode needs about 40 periods to restore it at ss_cold, so the
-* window is the last 8 of 60 periods.
+* The buffers' bias nodes shift once the inputs start and settle over
+* tens of periods at ss_cold, so the window is the last 8 of 60 periods.
 .control
 let fin     = 2.45e9
 let periods = 60

@@ -6,16 +6,26 @@
 + code_4 code_5 inj_en clk_out
 
 * Input buffers
-xbuffer_a  vdd vss in_a buf_a input_buffer
-xbuffer_b  vdd vss in_b buf_b input_buffer
-xbuffer_c  vdd vss in_c buf_c input_buffer
+xbuffer_a  vdd vss vbn in_a buf_a input_buffer
+xbuffer_b  vdd vss vbn in_b buf_b input_buffer
+xbuffer_c  vdd vss vbn in_c buf_c input_buffer
 
 * Phase exchange and tail coupling
 xexchange  vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_exchange
 
 * Ring with banks
-xring      vdd vss vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
+xring      vdd vss vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
 +          inj_en out1_p out1_n out2_p out2_n out3_p out3_n ring_core
+
+* Ring wiring estimate
+* The prescaler simulates the ring_core schematic, which carries no wiring
+* of its own because the core is drawn, so the planned estimate sits here.
+cwire_1p   out1_p vss 8f
+cwire_1n   out1_n vss 8f
+cwire_2p   out2_p vss 8f
+cwire_2n   out2_n vss 8f
+cwire_3p   out3_p vss 8f
+cwire_3n   out3_n vss 8f
 
 * Bias
 xbias      vdd vss ibias ref vbn vbp replica_bias
