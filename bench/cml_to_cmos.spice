@@ -6,17 +6,17 @@
 * Ring stand-in
 * ----------------------------------------------------------------------
 
-* Each output swings from vdd down to vdd - 0.4 V behind the load
+* Each output swings from vdd down to vdd - 2 amp behind the load
 * resistance of a ring stage. Stages are 60 deg apart and every source is
 * delayed rather than phase shifted, so all start from mid-swing and the
 * coupling capacitors charge equally.
-.subckt ring_stand_in out1_p out1_n out2_p out2_n out3_p out3_n freq=612.5e6
-vs1p  src1_p 0 sin({vdd-0.2} 0.2 {freq} {0/(6*freq)}             0 0)
-vs1n  src1_n 0 sin({vdd-0.2} 0.2 {freq} {0/(6*freq)+1/(2*freq)}  0 0)
-vs2p  src2_p 0 sin({vdd-0.2} 0.2 {freq} {1/(6*freq)}             0 0)
-vs2n  src2_n 0 sin({vdd-0.2} 0.2 {freq} {1/(6*freq)+1/(2*freq)}  0 0)
-vs3p  src3_p 0 sin({vdd-0.2} 0.2 {freq} {2/(6*freq)}             0 0)
-vs3n  src3_n 0 sin({vdd-0.2} 0.2 {freq} {2/(6*freq)+1/(2*freq)}  0 0)
+.subckt ring_stand_in out1_p out1_n out2_p out2_n out3_p out3_n freq=612.5e6 amp=0.2
+vs1p  src1_p 0 sin({vdd-amp} {amp} {freq} {0/(6*freq)}             0 0)
+vs1n  src1_n 0 sin({vdd-amp} {amp} {freq} {0/(6*freq)+1/(2*freq)}  0 0)
+vs2p  src2_p 0 sin({vdd-amp} {amp} {freq} {1/(6*freq)}             0 0)
+vs2n  src2_n 0 sin({vdd-amp} {amp} {freq} {1/(6*freq)+1/(2*freq)}  0 0)
+vs3p  src3_p 0 sin({vdd-amp} {amp} {freq} {2/(6*freq)}             0 0)
+vs3n  src3_n 0 sin({vdd-amp} {amp} {freq} {2/(6*freq)+1/(2*freq)}  0 0)
 rs1p  src1_p out1_p 1.4k
 rs1n  src1_n out1_n 1.4k
 rs2p  src2_p out2_p 1.4k
@@ -44,6 +44,11 @@ xring_high high1_p high1_n high2_p high2_n high3_p high3_n ring_stand_in freq=76
 xconv_high vdd 0 high1_p high1_n high2_p high2_n high3_p high3_n clk_high cml_to_cmos
 cload_high clk_high 0 20f
 
+* About the smallest ring swing, 170 mV peak to peak at ff and -40 C
+xring_small small1_p small1_n small2_p small2_n small3_p small3_n ring_stand_in freq=612.5e6 amp=0.08
+xconv_small vdd 0 small1_p small1_n small2_p small2_n small3_p small3_n clk_small cml_to_cmos
+cload_small clk_small 0 20f
+
 * known answer, 40% duty at 50% of vdd
 vcheck   check   0 pulse(0 {vdd} 0 50p 50p {0.4/612.5e6-50p} {1/612.5e6})
 
@@ -58,9 +63,9 @@ vcheck   check   0 pulse(0 {vdd} 0 50p 50p {0.4/612.5e6-50p} {1/612.5e6})
 let grid    = 1e-12
 let tstop   = 50e-9
 let settle  = 14e-9
-save v(vdd) clk_mid clk_low clk_high check i(vdd_mid)
+save v(vdd) clk_mid clk_low clk_high clk_small check i(vdd_mid)
 tran $&grid $&tstop 0 5p
-linearize v(vdd) v(clk_mid) v(clk_low) v(clk_high) v(check) i(vdd_mid)
+linearize v(vdd) v(clk_mid) v(clk_low) v(clk_high) v(clk_small) v(check) i(vdd_mid)
 
 let n    = length(time)
 let half = mean(v(vdd))/2
@@ -70,15 +75,16 @@ if n < tstop/grid
   let ok = 0
 end
 
-let freqs = vector(4)
+let freqs = vector(5)
 let freqs[0] = 612.5e6
 let freqs[1] = 612.5e6
 let freqs[2] = 445e6
 let freqs[3] = 760e6
-let duty  = vector(4)
-let first = vector(4)
+let freqs[4] = 612.5e6
+let duty  = vector(5)
+let first = vector(5)
 let k = 0
-foreach node v(check) v(clk_mid) v(clk_low) v(clk_high)
+foreach node v(check) v(clk_mid) v(clk_low) v(clk_high) v(clk_small)
   let periods = floor((tstop - settle)*freqs[k])
   let points  = floor(periods/(freqs[k]*grid))
   let i0 = n - 1 - points
@@ -112,12 +118,14 @@ if ok = 0
   quit 1
 end
 
-let duty_mid  = duty[1]
-let duty_low  = duty[2]
-let duty_high = duty[3]
+let duty_mid   = duty[1]
+let duty_low   = duty[2]
+let duty_high  = duty[3]
+let duty_small = duty[4]
 echo duty_pct = $&duty_mid
 echo duty_445_pct = $&duty_low
 echo duty_760_pct = $&duty_high
+echo duty_small_pct = $&duty_small
 echo idd_ma = $&idd
 .endc
 

@@ -68,3 +68,62 @@ def test_non_monotonic_bank_fails():
         bank.step_max_pct(frequencies)
     with pytest.raises(MeasureError):
         bank.span(frequencies[:10])
+
+
+# ----------------------------------------------------------------------
+# Sampled sweep and its timing
+# ----------------------------------------------------------------------
+
+def test_sweep_codes_set_every_bit_apart():
+    coefficients = bank.fit_periods(
+        bank.SWEEP_CODES, [1 / true_period(c) for c in bank.SWEEP_CODES])
+    assert coefficients[1:] == pytest.approx(WEIGHTS, rel=1e-6)
+    assert 63 not in bank.SWEEP_CODES
+
+
+def test_schedule_settles_every_code():
+    rows = bank.schedule([5, 9, 2], 40e-9, 20.8e-9, 10e-9)
+    assert [code for code, *_ in rows] == [5, 9, 2]
+    assert rows[1][1] == pytest.approx(70.8e-9)
+    for code, applied, first, last in rows:
+        assert first - applied == pytest.approx(20.8e-9)
+        assert last - first == pytest.approx(10e-9)
+    assert rows[2][3] == pytest.approx(40e-9 + 3 * 30.8e-9)
+
+
+@pytest.mark.parametrize("codes, settle, window", [
+    ([], 20e-9, 10e-9),
+    ([1, 64], 20e-9, 10e-9),
+    ([1, 2], 0.0, 10e-9),
+    ([1, 2], 20e-9, -1e-9),
+])
+def test_bad_schedule_fails(codes, settle, window):
+    with pytest.raises(MeasureError):
+        bank.schedule(codes, 40e-9, settle, window)
+
+
+def test_near_sixth_finds_codes_either_side():
+    fin = 2.45e9
+    sixth = fin / 6
+    frequencies = [700e6, 1.031 * sixth, 0.969 * sixth, 0.98 * sixth, 1.02 * sixth]
+    assert bank.near_sixth([0, 1, 2, 3, 4], frequencies, fin) == [3, 4]
+    assert bank.near_sixth([4, 3, 2, 1, 0], frequencies[::-1], fin) == [4, 3]
+    assert bank.near_sixth([0], [2 * sixth], fin) == []
+
+
+def test_near_sixth_is_judged_against_fin_over_6():
+    fin = 2.35e9
+    assert bank.near_sixth([63], [fin / 6], fin) == [63]
+    assert bank.near_sixth([63], [fin / 3], fin) == []
+    assert bank.near_sixth([63], [fin / 12], fin) == []
+
+
+@pytest.mark.parametrize("codes, frequencies, fin", [
+    ([0, 1], [7e8], 2.45e9),
+    ([0], [np.nan], 2.45e9),
+    ([0], [-4e8], 2.45e9),
+    ([0], [4e8], 0.0),
+])
+def test_near_sixth_rejects_bad_input(codes, frequencies, fin):
+    with pytest.raises(MeasureError):
+        bank.near_sixth(codes, frequencies, fin)
