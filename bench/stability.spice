@@ -64,72 +64,72 @@ xtails_ac   vtail vbn_ac 0                            ring_tails
 
 * Buffer A is opened at the output end of its feedback resistor, so the
 * resistor and gate network stay in the loop. The resistor is the one in
-* input_buffer and must follow it. All three buffers drive the phase
-* exchange in lock order into 16-unit tails, and each input sits behind
-* the 50 Ohm source.
+* input_buffer and must follow it. Buffer A keeps its limiter, all three
+* buffers drive the phase exchange in lock order into the ring's
+* injection devices, and each input sits behind the 50 Ohm source.
 rsrc_a      in_a 0 50
 rsrc_b      in_b 0 50
 rsrc_c      in_c 0 50
 
-xcore_a     vdd 0 in_a gate_a pgate_a ret_buffer      input_buffer_core
-xrf_a       inj_buffer gate_a 0 sky130_fd_pr__res_high_po_0p35 l=20
+xcore_a     vdd 0 vbn_x in_a gate_a ret_buffer        input_buffer_core
+xrf_a       inj_buffer gate_a 0 sky130_fd_pr__res_high_po_0p35 l=120
 lbuffer     ret_buffer inj_buffer 1e6
 cbuffer     inj_buffer drive_buffer 1
 vbuffer     drive_buffer 0 dc 0 ac 1
+xlimit_a    vdd 0 ret_buffer buf_a                    input_buffer_limiter
 
-xbuf_b      vdd 0 in_b buf_b                          input_buffer
-xbuf_c      vdd 0 in_c buf_c                          input_buffer
-xexchange   vdd 0 ret_buffer buf_b buf_c vdd vbn_x tail_1 tail_2 tail_3 phase_exchange
+xbuf_b      vdd 0 vbn_x in_b buf_b                    input_buffer
+xbuf_c      vdd 0 vbn_x in_c buf_c                    input_buffer
+xexchange   vdd 0 buf_a buf_b buf_c vdd vbn_x inject_1 inject_2 inject_3 phase_exchange
 xmirror_x   0 ibias_x vbn_x                           replica_bias_mirror
-xtail_1     vtail tail_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_2     vtail tail_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_3     vtail tail_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* injection devices, sized as xinject in ring_core_stage
+vdrain_x    inject_drain 0 {vdd-0.85}
+xinject_1   inject_drain inject_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_2   inject_drain inject_2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_3   inject_drain inject_3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------
-* Converter loops, broken at the feedback resistors
+* Converter loops, broken at the bias networks
 * ----------------------------------------------------------------------
 
-* The stage 3 inverters are opened one at a time, each at the output end
-* of its feedback resistor, with the keepers and the other five loops
-* closed. The resistors are the ones in cml_to_cmos and must follow it.
-* Ring outputs sit at their mean level behind a load's resistance. The
-* closed converter beside them must reach the same operating point.
-.subckt ring_outputs vss out1_p out1_n out2_p out2_n out3_p out3_n
-vlevel  level vss {vdd-0.2}
-rs1p    level out1_p 1.4k
-rs1n    level out1_n 1.4k
-rs2p    level out2_p 1.4k
-rs2n    level out2_n 1.4k
-rs3p    level out3_p 1.4k
-rs3n    level out3_n 1.4k
-.ends ring_outputs
+* The stage 3 inverters are opened one at a time, each between its output
+* and its bias network, with the other five loops closed. The three
+* converters share one ring_core, biased by a replica loop that holds the
+* settled vref. The two outputs of each stage are joined, which holds the
+* ring at its balanced operating point and keeps it from oscillating in
+* the ripple transient.
+xmirror_c   0 ibias_c vbn_c                            replica_bias_mirror
+ibiasc      0 ibias_c 20u
+xstage_c    vdd 0 vbn_c vbp_c replica_c                replica_bias_stage
+xamp_c      vdd 0 vbn_c vref_dc replica_c vbp_c        replica_bias_amplifier
+xring_c     vdd 0 vbn_c vbp_c vbn_c vbn_c vbn_c 0 0 0 0 0 0 vdd
++           ring1 ring1 ring2 ring2 ring3 ring3        ring_core
 
-.subckt converter_loop vdd vss gate3_p inv3_p gate3_n inv3_n
-xring   vss out1_p out1_n out2_p out2_n out3_p out3_n ring_outputs
-xcore   vdd vss out1_p out1_n out2_p out2_n out3_p out3_n clk_out
+.subckt converter_loop vdd vss out1 out2 out3 gate3_p inv3_p gate3_n inv3_n
+xcore   vdd vss out1 out1 out2 out2 out3 out3 clk_out
 +       gate1_p inv1_p gate1_n inv1_n gate2_p inv2_p gate2_n inv2_n
 +       gate3_p inv3_p gate3_n inv3_n cml_to_cmos_core
-xrf1p   inv1_p gate1_p vss sky130_fd_pr__res_high_po_0p35 l=100
-xrf1n   inv1_n gate1_n vss sky130_fd_pr__res_high_po_0p35 l=100
-xrf2p   inv2_p gate2_p vss sky130_fd_pr__res_high_po_0p35 l=100
-xrf2n   inv2_n gate2_n vss sky130_fd_pr__res_high_po_0p35 l=100
+xbias1p inv1_p gate1_p vss cml_to_cmos_bias
+xbias1n inv1_n gate1_n vss cml_to_cmos_bias
+xbias2p inv2_p gate2_p vss cml_to_cmos_bias
+xbias2n inv2_n gate2_n vss cml_to_cmos_bias
 cload   clk_out vss 20f
 .ends converter_loop
 
-xring_ref   0 ref1_p ref1_n ref2_p ref2_n ref3_p ref3_n   ring_outputs
-xconv_ref   vdd 0 ref1_p ref1_n ref2_p ref2_n ref3_p ref3_n clk_ref cml_to_cmos
+xconv_ref   vdd 0 ring1 ring1 ring2 ring2 ring3 ring3 clk_ref cml_to_cmos
 cload_ref   clk_ref 0 20f
 
-xconv_p     vdd 0 gate_pp ret_converter_p gate_pn inv_pn  converter_loop
-xrf_pp      inj_converter_p gate_pp 0 sky130_fd_pr__res_high_po_0p35 l=100
-xrf_pn      inv_pn gate_pn 0 sky130_fd_pr__res_high_po_0p35 l=100
+xconv_p     vdd 0 ring1 ring2 ring3 gate_pp ret_converter_p gate_pn inv_pn converter_loop
+xbias_pp    inj_converter_p gate_pp 0 cml_to_cmos_bias
+xbias_pn    inv_pn gate_pn 0 cml_to_cmos_bias
 lconv_p     ret_converter_p inj_converter_p 1e6
 cconv_p     inj_converter_p drive_converter_p 1
 vconv_p     drive_converter_p 0 dc 0 ac 1
 
-xconv_n     vdd 0 gate_np inv_np gate_nn ret_converter_n  converter_loop
-xrf_np      inv_np gate_np 0 sky130_fd_pr__res_high_po_0p35 l=100
-xrf_nn      inj_converter_n gate_nn 0 sky130_fd_pr__res_high_po_0p35 l=100
+xconv_n     vdd 0 ring1 ring2 ring3 gate_np inv_np gate_nn ret_converter_n converter_loop
+xbias_np    inv_np gate_np 0 cml_to_cmos_bias
+xbias_nn    inj_converter_n gate_nn 0 cml_to_cmos_bias
 lconv_n     ret_converter_n inj_converter_n 1e6
 cconv_n     inj_converter_n drive_converter_n 1
 vconv_n     drive_converter_n 0 dc 0 ac 1
@@ -185,8 +185,7 @@ xtails  vtail vbn 0     ring_tails
 * Measurements
 * ----------------------------------------------------------------------
 
-.param unit_cap  = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}
-.param swing_ref = {10.5u/(96e6*105*unit_cap)}
+.include swing_reference.spice
 .ic v(xdut.xreference.switched)={vdd-swing_ref} v(xdut.vref)={vdd-swing_ref}
 .ic v(xdut.replica)={vdd-swing_ref} v(vbp)=0.4 v(xdut.xreference.alive)={vdd}
 

@@ -65,11 +65,14 @@ xm_vbn    xdut.vbn                    m_vbn    monitor
 xm_vbp    xdut.vbp                    m_vbp    monitor
 xm_vref   xdut.xbias.vref             m_vref   monitor
 xm_an     xdut.xbuffer_a.gate_n       m_an     monitor
-xm_ap     xdut.xbuffer_a.gate_p       m_ap     monitor
+xm_ap     xdut.xbuffer_a.xcore.gate_p m_ap     monitor
+xm_al     xdut.xbuffer_a.xlimit.gate  m_al     monitor
 xm_bn     xdut.xbuffer_b.gate_n       m_bn     monitor
-xm_bp     xdut.xbuffer_b.gate_p       m_bp     monitor
+xm_bp     xdut.xbuffer_b.xcore.gate_p m_bp     monitor
+xm_bl     xdut.xbuffer_b.xlimit.gate  m_bl     monitor
 xm_cn     xdut.xbuffer_c.gate_n       m_cn     monitor
-xm_cp     xdut.xbuffer_c.gate_p       m_cp     monitor
+xm_cp     xdut.xbuffer_c.xcore.gate_p m_cp     monitor
+xm_cl     xdut.xbuffer_c.xlimit.gate  m_cl     monitor
 xm_1p     xdut.xconverter.gate1_p     m_1p     monitor
 xm_1n     xdut.xconverter.gate1_n     m_1n     monitor
 xm_2p     xdut.xconverter.gate2_p     m_2p     monitor
@@ -98,7 +101,7 @@ cknown   known 0   100p
 
 .control
 save v(vdd) v(known) v(m_vbn) v(m_vbp) v(m_vref) v(m_an) v(m_ap) v(m_bn) v(m_bp)
-+ v(m_cn) v(m_cp) v(m_1p) v(m_1n) v(m_2p) v(m_2n) v(m_3p) v(m_3n) v(m_ring)
++ v(m_cn) v(m_cp) v(m_al) v(m_bl) v(m_cl) v(m_1p) v(m_1n) v(m_2p) v(m_2n) v(m_3p) v(m_3n) v(m_ring)
 + v(xdut.out1_p) v(xdut.out1_n)
 tran 100p 1.4u
 
@@ -138,7 +141,7 @@ let t_ring = vecmax(time*(abs(v(m_ring) - avg_ring) gt 0.1*avg_ring))
 
 * self-biased nodes within 1 percent of their final values
 let t_last = t_ring
-foreach node m_vbn m_vbp m_vref m_an m_ap m_bn m_bp m_cn m_cp m_1p m_1n m_2p m_2n m_3p m_3n
+foreach node m_vbn m_vbp m_vref m_an m_ap m_al m_bn m_bp m_bl m_cn m_cp m_cl m_1p m_1n m_2p m_2n m_3p m_3n
   meas tran level avg v($node) from=1.2u to=1.4u
   let t_node = vecmax(time*(abs(v($node) - level) gt 0.01*abs(level)))
   let node_us = 1e6*(t_node - t_on)

@@ -4,14 +4,27 @@
 
 import numpy as np
 
-from . import measure, spice
+from . import bank, measure, spice
 from .bank import BITS, bits
 from .measure import MeasureError
 
 REFERENCE_HZ = 96e6
 EDGE = 100e-12
-SETTLE = 3e-9
 LEAD_IN = 40e-9
+
+# The calibrator applies a code and waits two reference cycles before it
+# counts, so no sweep measures a code sooner. The first code waits longer,
+# because the converter's self-bias takes about 60 ns to centre its output
+# chain after the ring starts at ss and -40 C.
+CODE_SETTLE = 2 / REFERENCE_HZ
+SWEEP_LEAD_IN = 100e-9
+
+# A sweep judged on its steps alone may run coarse, which halves its CPU
+# time. Against the 10 ps step it lowers f0 by about 0.3% and moves each
+# step by under 0.02% of f0. The sweeps behind the lock fit absolute
+# frequencies and stay on the fine step.
+COARSE_STEP = "25p"
+COARSE_RELTOL = 2e-3
 
 
 # ----------------------------------------------------------------------
@@ -38,8 +51,7 @@ def settle_bias(env, name="bias"):
         spice.include_lines(env),
         f".include {spice.ROOT / 'bench/supply.spice'}",
         "xbias    vdd 0 ibias ref vbn vbp replica_bias",
-        ".param unit_cap = {sw_cap_mim_ca*pow(1+sw_cap_mim_dw*1e6,2)}",
-        ".param swing_ref = {10.5u/(96e6*105*unit_cap)}",
+        f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
         f".ic v(xbias.xreference.alive)={vdd}",
         *spice.transient(BIAS_NODES, "100p", BIAS_STOP, "200p", "bias.txt", saves),
@@ -57,6 +69,18 @@ def settle_bias(env, name="bias"):
                 f"at {BIAS_STOP * 1e6:.1f} us")
         settled[node] = late
     return settled
+
+
+def running_bias(env, start, stop):
+    """Bias nodes averaged over [start, stop] of the last whole-prescaler run.
+
+    A lock run that starts from these values starts with the bias as the
+    running ring holds it, not as replica_bias alone settles.
+    """
+    columns = [f"v(xdut.{node})" for node in BIAS_NODES]
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *columns])
+    return {node: measure.mean(wave["time"], wave[column], start, stop)
+            for node, column in zip(BIAS_NODES, columns)}
 
 
 def initial_conditions(vdd, bias):
@@ -101,7 +125,7 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def deck(env, title, params, sources, stop, saves, extra=""):
+def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice"):
     vdd = env["vdd"]
     if "bias" not in env:
         env["bias"] = settle_bias(env)
@@ -110,14 +134,15 @@ def deck(env, title, params, sources, stop, saves, extra=""):
         spice.include_lines(env, "spice/prescaler.spice"),
         ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
         f".include {spice.ROOT / 'bench/supply.spice'}",
-        f".include {spice.ROOT / 'bench/drive.spice'}",
+        f".include {spice.ROOT / drive}",
         sources,
         initial_conditions(vdd, env["bias"]),
         extra,
         # The default abstol and vntol stalled a 64-code sweep on a code
         # edge with "timestep too small".
         ".options method=gear maxord=2 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        *spice.transient(saves, "5p", stop, "10p", "wave.txt"),
+        *spice.transient([*saves, *(f"v(xdut.{node})" for node in BIAS_NODES)],
+                         "5p", stop, "10p", "wave.txt"),
     ]
     return "\n".join(lines)
 
@@ -126,27 +151,48 @@ def deck(env, title, params, sources, stop, saves, extra=""):
 # Free-running code sweep
 # ----------------------------------------------------------------------
 
-def sweep(env, codes, fin, amp, segment, name="sweep"):
+def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_IN,
+          coarse=False, name="sweep"):
     """Free-running frequency of each code in one transient, inputs in calibration order.
 
-    The first code also runs through a lead-in while the buffers and the
-    replica loop settle from their start.
+    Every code runs for settle before its window is measured, and the
+    first code also runs through a lead-in while the buffers and the
+    replica loop settle from their start. With the inputs driven, a code
+    that runs near fin/6 fails the sweep, because calibration order adds
+    there and can pull the ring.
     """
-    schedule = [(LEAD_IN + i * segment, code) for i, code in enumerate(codes)]
+    codes = list(codes)
+    schedule = bank.schedule(codes, lead_in, settle, window)
     sources = "\n".join([
-        code_sources(env["vdd"], schedule),
+        code_sources(env["vdd"], [(start, code) for code, start, _, _ in schedule]),
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0)]),
     ])
-    stop = LEAD_IN + len(codes) * segment
+    stop = schedule[-1][3]
+    extra = f".options reltol={COARSE_RELTOL:g}" if coarse else ""
     text = deck(env, "Free-running code sweep", {"fin": fin, "amp": amp},
-                sources, stop, ["clk_out"])
+                sources, stop, ["clk_out"], extra)
+    if coarse:
+        fine = f"tran 5p {stop:.6e} 0 10p"
+        if text.count(fine) != 1:
+            raise spice.SimulationError("the sweep deck has no transient line to coarsen")
+        text = text.replace(fine, f"tran 5p {stop:.6e} 0 {COARSE_STEP}")
     spice.run(text, env["workdir"], name)
     wave = spice.read_table(env["workdir"] / "wave.txt", ["time", "clk_out"])
-    rise = measure.crossings(wave["time"], wave["clk_out"], env["vdd"] / 2)
-    result = []
-    for start, code in schedule:
-        result.append(measure.frequency(rise, start + SETTLE, start + segment))
-    return np.array(result)
+
+    # wrdata prints nine digits, so two close time points can print alike
+    time, clock = wave["time"], wave["clk_out"]
+    distinct = np.concatenate(([True], np.diff(time) != 0))
+    rise = measure.crossings(time[distinct], clock[distinct], env["vdd"] / 2)
+
+    frequencies = np.array([measure.frequency(rise, first, last)
+                            for _, _, first, last in schedule])
+    if amp > 0:
+        near = bank.near_sixth(codes, frequencies, fin)
+        if near:
+            raise MeasureError(
+                f"codes {near} run within {100 * bank.SIXTH_MARGIN:.0f}% of fin/6 "
+                f"with the inputs driven")
+    return frequencies
 
 
 # ----------------------------------------------------------------------
@@ -180,3 +226,37 @@ def lock(env, code, fin, amp, enable=15e-9, name="lock"):
         "duty_pct": measure.duty_pct(rise, fall, first, last),
         "idd_ma": -1e3 * measure.mean(time, wave["i(vsupply)"], first, last),
     }
+
+
+# ----------------------------------------------------------------------
+# Lock under a swept input
+# ----------------------------------------------------------------------
+
+def chirp(env, code, fin_start, fin_stop, amp, ramp, enable=LEAD_IN, hold=20e-9,
+          name="chirp"):
+    """Whole prescaler at a fixed code with fin swept linearly after lock order starts.
+
+    The inputs run in calibration order at fin_start until enable, then in
+    lock order for hold at fin_start, then sweep to fin_stop over ramp.
+    Returns the rising clock edges after enable and the sweep.
+    """
+    if ramp <= 0 or hold < 0 or not (fin_start > 0 and fin_stop > 0):
+        raise MeasureError("chirp needs positive frequencies and ramp")
+    ramp_start = enable + hold
+    rate = (fin_stop - fin_start) / ramp
+    stop = ramp_start + ramp
+    sources = "\n".join([
+        code_sources(env["vdd"], [(0.0, code)]),
+        level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0), (enable, 1)]),
+    ])
+    params = {"fin_start": fin_start, "fin_rate": rate, "ramp_start": ramp_start,
+              "ramp_stop": stop, "amp": amp}
+    text = deck(env, "Lock under a swept input", params, sources, stop,
+                ["clk_out", "phase"], drive="bench/chirp.spice")
+    spice.run(text, env["workdir"], name)
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", "clk_out", "phase"])
+    rise = measure.crossings(wave["time"], wave["clk_out"], env["vdd"] / 2, "rise")
+    rise = rise[rise > enable + EDGE / 2]
+    sweep = measure.Chirp(fin_start, rate, ramp_start, stop)
+    return rise, sweep
+

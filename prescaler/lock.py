@@ -7,12 +7,16 @@ from pathlib import Path
 from . import bank, decks, search, spice
 from .measure import MeasureError
 
-SEGMENT = 20e-9
+# Measured window of each swept code, after it has settled
+SEGMENT = 10e-9
 
 
 def calibrate(env, fcal, amp):
     """Sampled sweep, bank fit and the calibrator against the fitted ring."""
     frequencies = decks.sweep(env, bank.SWEEP_CODES, fcal, amp, SEGMENT)
+    *_, start, stop = bank.schedule(bank.SWEEP_CODES, decks.SWEEP_LEAD_IN, decks.CODE_SETTLE,
+                                    SEGMENT)[-1]
+    env["bias"] = decks.running_bias(env, start, stop)
     coefficients = bank.fit_periods(bank.SWEEP_CODES, frequencies)
     table = bank.periods(coefficients)
     result = search.run_search(table, search.target_for(fcal), env["workdir"] / "search")
