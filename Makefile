@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff logic-reset clean
+.PHONY: lock test pytest layout signoff logic-reset lock-range clean
 
 # Prescaler calibrated and locked at 2.45 GHz, typical corner
 lock:
@@ -18,13 +18,21 @@ pytest:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet "pytest>=7"
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn ring core, written afresh every time so that a patched script is seen
+layout:
+	$(PYTHON) layout/ring_core.py build/gds/ring_core.gds
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Lock range at one code over the five corners at 400 and 200 mV
+lock-range:
+	$(PYTHON) -m prescaler.lock_range_table build/lock_range
 
 logic-reset:
 	$(PYTHON) -m prescaler.logic_reset

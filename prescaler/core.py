@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------
+# core.py  Bank span of the ring core alone
+# ----------------------------------------------------------------------
+
+import numpy as np
+
+from . import bank, decks, measure, spice
+
+REFERENCE_HZ = 96e6
+SETTLE = 2 / REFERENCE_HZ + 0.1e-9
+WINDOW = 6.5e-9
+SEGMENT = SETTLE + WINDOW
+LEAD_IN = 10e-9
+BIAS_CYCLES = 120
+BIAS_WINDOW = 10 / REFERENCE_HZ
+SWING = 0.4
+RING_PORTS = ("vdd 0 vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5 "
+              "inj_en out1_p out1_n out2_p out2_n out3_p out3_n")
+SAVES = ("v(out3_p)", "v(out3_n)")
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def settled_bias(env):
+    """Every node of replica_bias at the end of a run of it alone.
+
+    The run ends on a whole number of reference cycles, so the switched
+    reference starts the sweep at the phase where it was left. Its mean
+    values alone leave a sawtooth offset that takes about 400 ns to fade.
+    """
+    vdd = env["vdd"]
+    stop = BIAS_CYCLES / REFERENCE_HZ
+    start = stop - 2 * BIAS_WINDOW - 1e-9
+    text = "\n".join([
+        "* Bias settling",
+        spice.include_lines(env, "spice/replica_bias.spice", "bench/supply.spice"),
+        "xbias    vdd 0 ibias ref vbn vbp replica_bias",
+        f".ic v(xbias.vref)={vdd - SWING:.3f} v(xbias.xreference.switched)={vdd - SWING:.3f}",
+        f".ic v(xbias.xreference.alive)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 100p {stop:.6e} {start:.6e} 200p",
+        "wrdata bias.txt all",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(text, env["workdir"], "bias")
+    path = env["workdir"] / "bias.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    nodes = [name for name in names if name in ("vbn", "vbp") or name.startswith("xbias.") and "#" not in name]
+    wave = spice.read_table(path, ["time", *nodes])
+    late = measure.mean(wave["time"], wave["xbias.vref"], stop - BIAS_WINDOW, stop)
+    early = measure.mean(wave["time"], wave["xbias.vref"], stop - 2 * BIAS_WINDOW, stop - BIAS_WINDOW)
+    if abs(late - early) > 1e-3:
+        raise measure.MeasureError(f"vref still moves by {1e3 * (late - early):.1f} mV at {stop * 1e6:.2f} us")
+    return {node: float(wave[node][-1]) for node in nodes}
+
+
+def sweep_deck(env, bias, schedule, stop):
+    vdd = env["vdd"]
+    lines = [
+        "* Ring core code sweep",
+        spice.include_lines(env, "spice/replica_bias.spice", "spice/cml_to_cmos.spice",
+                            "spice/phase_exchange.spice", "bench/supply.spice"),
+        "",
+        "* Bias and tail-gate network, inputs quiet",
+        "xbias     vdd 0 ibias ref vbn vbp replica_bias",
+        "xcouple_1 0 gate_1 vbn 0 phase_exchange_coupling",
+        "xcouple_2 0 gate_2 vbn 0 phase_exchange_coupling",
+        "xcouple_3 0 gate_3 vbn 0 phase_exchange_coupling",
+        "",
+        "* Code and calibration state",
+        decks.code_sources(vdd, schedule),
+        decks.level_source("inj_en", "inj_en", vdd, [(0.0, 0)]),
+        "",
+        "* Ring and converter",
+        f"xring     {RING_PORTS} ring_core",
+        "xconv     vdd 0 out1_p out1_n out2_p out2_n out3_p out3_n clk_out cml_to_cmos",
+        "cload     clk_out 0 20f",
+        "",
+        "* Settled bias and a kick on stage 1",
+        *[f".ic v({node})={value:.6g}" for node, value in bias.items()],
+        f".ic v(out1_p)={vdd} v(out1_n)={vdd - 0.3:.3f}",
+        "",
+        # An 80 ps step, reltol 2e-3, abstol 1 nA and KLU shorten the run by
+        # about a third. Against a 50 ps step they lower f0 by about 0.4% and
+        # move each code step by under 0.03% of f0.
+        ".options abstol=1e-9 vntol=1e-5 chgtol=1e-14 reltol=2e-3 klu",
+        *spice.transient(SAVES, "10p", stop, "80p", "wave.txt"),
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------
+
+def sweep(env, codes):
+    """Free-running frequency of each code, each settled two reference cycles first."""
+    bias = settled_bias(env)
+    schedule = [(0.0 if i == 0 else LEAD_IN + i * SEGMENT, code) for i, code in enumerate(codes)]
+    stop = LEAD_IN + len(codes) * SEGMENT
+    spice.run(sweep_deck(env, bias, schedule, stop), env["workdir"], "core")
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *SAVES])
+
+    # wrdata prints nine digits, so two close time points can print alike
+    distinct = np.concatenate(([True], np.diff(wave["time"]) != 0))
+    time, swing = wave["time"][distinct], (wave[SAVES[0]] - wave[SAVES[1]])[distinct]
+    rise = measure.crossings(time, swing, 0.0, "rise")
+    result = []
+    for i, _ in enumerate(codes):
+        start = LEAD_IN + i * SEGMENT + SETTLE
+        result.append(measure.frequency(rise, start, start + WINDOW, minimum=2))
+    return np.array(result)
+
+
+def main():
+    env = spice.environment()
+    frequencies = sweep(env, range(bank.CODES))
+    for code, frequency in enumerate(frequencies):
+        print(f"# code {code:2d}  f0 {frequency / 1e6:9.3f} MHz")
+    step = bank.step_max_pct(frequencies)
+    print(f"f0_code0_mhz = {frequencies[0] / 1e6:.3f}")
+    print(f"f0_code63_mhz = {frequencies[-1] / 1e6:.3f}")
+    print(f"step_max_pct = {step:.4f}")
+    print(f"span = {bank.span(frequencies):.4f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "core")
