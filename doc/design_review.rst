@@ -105,17 +105,17 @@ the plan and were checked here by simulation where a part exists. Rows
      - Serious
      - The lock bench calibrates at one temperature extreme and locks at
        the other.
-     - lock_after_temperature_change at ss_hot and ss_cold.
+     - lock_after_temperature_change at ss_hot and ss_cold. At ss_cold
+       it shares the lock row's failure (signoff/pending).
    * - 12
-     - The swing held by the replica follows 1/C_ref (306 to 534 mV
-       over the capacitor corners), and no row measures it.
-     - Moderate
-     - None yet. C_ref stays built from units so that f0 tracks C_L. The
-       held swing is 400 mV at tt, 517 and 535 mV at the cap-low corners
-       and 320 mV at ff_cold (bias bench, signoff sim), and the larger
-       swing at cap low is a suspect in the ss_cold bank failure.
+     - The swing held by the replica followed 1/C_ref of MIM units (320
+       to 535 mV over the capacitor corners).
+     - Serious
+     - C_ref is one 11.63 um plate, and the replica is half a ring stage
+       side built from the ring's own fingers. The held swing is 357 to
+       449 mV over the five corners (bias bench, schematic).
      - The own row replica_swing (400 mV within 15%) at the five
-       corners, pending.
+       corners.
    * - 13
      - Reset released before the bias settles can end a search on a
        wrong code with range_error low.
@@ -137,7 +137,132 @@ the plan and were checked here by simulation where a part exists. Rows
        measured, so the lock range was centred 3.5% below the calibrated
        frequency at tt.
      - Serious
-     - Three units on each ring output are switched in during
-       calibration and out in lock (lock trim). The offset still varies
-       with the corner, and ff_cold and ss_cold do not lock yet.
+     - Units on each ring output are switched in during calibration
+       and out in lock (lock trim), two of them since the drive was
+       raised to about 100 mV. The offset still varies with the corner
+       (row 16).
      - hold and lock at the five corners.
+
+2. Findings of the review of the first landed circuit
+------------------------------------------------------
+
+The first landed circuit was read as netlists and waveforms and run at
+tt and at the corners, and the changed plan was read once more. The
+table below keeps those findings. Rows 16 to 23 were found by running
+the circuit, rows 24 to 27 by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The lock-range centre moves with the corner and with mismatch:
+       ff_cold ran at a ratio of 4.4 at 2.35 GHz, ss_cold missed by 137
+       degrees, 8 of 10 mismatch samples missed at tt.
+     - Serious
+     - The drive at the injection gate is held within 16% over the
+       corners, injection enters through its own device beside a DC
+       tail, and a cross-coupled pair makes the stage steer its tail.
+       Lock order still moves the ring's own frequency by an amount that
+       depends on the corner and grows with the drive, and no
+       calibration order can reproduce it
+       (doc/notes/lock_order_shifts_the_ring.md). A 2-unit lock trim
+       takes out the mean. Not closed.
+     - lock, hold, sensitivity and lock_mismatch; the lock-range table
+       runs/lock_range_by_corner.md.
+   * - 17
+     - The exchange's transmission gates passed the buffers' mid-rail
+       output, so the tail drive fell to 30 mV at ss_cold and
+       sensitivity missed by 3690 degrees.
+     - Serious
+     - Limited buffers and a NAND exchange whose enable devices sit on
+       the rails: 89 to 124 mV at the injection gate over the five
+       corners, the same at 200 and 400 mV.
+     - The exchange bench at the five corners
+       (runs/injection_drive_corners.md); sensitivity.
+   * - 18
+     - C_ref built from 1 um units followed the MIM edge term, so the
+       held swing ran from 320 to 535 mV.
+     - Serious
+     - C_ref is one plate. The replica is built from the ring's own
+       fingers, which also showed that the first replica held about
+       520 mV across the ring (doc/notes/replica_tail_fingers.md).
+     - replica_swing at the five corners.
+   * - 19
+     - Open bank units conducted at ss_cold and the sweep was not
+       monotonic.
+     - Serious
+     - The cause was the converter's ringing self-bias, not the bank
+       (doc/notes/converter_ringing_corrupts_code_sweep.md). Every code
+       now settles two reference cycles, and each unit has its own
+       switch. Three open-plate holds were tried and none is kept.
+     - bank_step and bank_span at the five corners
+       (runs/bank_step_span_attempts.md).
+   * - 20
+     - The converter's self-bias loop had 24.7 degrees of margin at
+       ss_cold, and the stability deck stopped at ss_hot_hicap.
+     - Serious
+     - No keepers. Each input inverter is biased through a T network
+       whose hold capacitor is the loop's dominant pole, and the
+       couplings are 20 units. The deck hangs the converter on a real
+       ring_core.
+     - stability at the five corners (75.8 degrees or more on the
+       converter, runs/converter_self_bias_attempts.md).
+   * - 21
+     - The input buffer's pfet current came from the supply over a
+       poly resistor, about 3:1 from ss_cold to ff_cold.
+     - Moderate
+     - One tail unit on vbn and a 1:5 mirror, 44 to 49 uA over the
+       corners.
+     - The buffer and exchange benches at the five corners.
+   * - 22
+     - vbn had tens of femtofarads to ground under eleven tail-gate
+       resistors and the reference sink.
+     - Moderate
+     - A 30 um MIM plate on vbn, and the sink's gate filtered near
+       20 MHz.
+     - The exchange and stability benches.
+   * - 23
+     - The lock transient started before the bias settled, and the
+       locked phase crept about 7 degrees over 100 output cycles.
+     - Moderate
+     - The lock and lock-range runs start from the bias nodes averaged
+       over the last window of their own code sweep, with the ring
+       running.
+     - lock_typical; the locked phase against the edge index is not
+       plotted yet.
+   * - 24
+     - A three-stage ring swings only about 0.6 of I_tail x R_L.
+     - Serious
+     - With the drop truly held at 400 mV the stage gain fell to about
+       3, so each stage carries a cross-coupled pair on an eighth of
+       its tail (doc/notes/ring_gain_at_held_400_mv.md).
+     - The ring bench at the five corners.
+   * - 25
+     - Linear loads and the vbp range exclude each other at ss, 1.62 V.
+     - Serious
+     - Low-threshold loads keep about 0.2 V more overdrive cold. vbp
+       runs from 0.24 V (ss_hot_hicap) to 0.89 V (ff_cold).
+     - replica_swing and the lock rows at ss_cold and ss_hot.
+   * - 26
+     - Calibration order adds at fin/6, near code 63 at the slow
+       corners.
+     - Serious
+     - Step and span are measured with the inputs quiet, and code 31
+       replaces code 63 in the sampled sweep. A driven sweep with a
+       code within 3% of fin/6 fails.
+     - The bank bench; the lock and calibration sweeps.
+   * - 27
+     - With the plate reference the free-running spread is about -9%
+       to +7%, and ff with cap low is in no locked corner.
+     - Moderate
+     - The block benches ran once at six crossed corners, ff with cap
+       low among them (runs/crossed_corners.md). The ring at ss and
+       -40 C runs far faster than the plan's spread.
+     - runs/crossed_corners.md.
+
