@@ -7,10 +7,6 @@ from . import bank, decks, spice
 # At least four rising edges of the slowest code at the slowest corner
 WINDOW = 10e-9
 
-# The replica loop moves vbp by about 5 mV over the first 500 ns with the
-# ring running, which would tilt the steps of the first codes.
-LEAD_IN = 500e-9
-
 # The inputs stay quiet, because calibration order adds at fin/6, which
 # lies near code 63 at the slow corners.
 FIN = 2.45e9
@@ -21,7 +17,7 @@ def main():
     env = spice.environment()
 
     frequencies = decks.sweep(env, range(bank.CODES), FIN, AMP, WINDOW,
-                              lead_in=LEAD_IN, coarse=True)
+                              coarse=True)
     for code, frequency in enumerate(frequencies):
         print(f"# code {code:2d}  f0 {frequency / 1e6:9.3f} MHz")
     print(f"f0_code0_mhz = {frequencies[0] / 1e6:.3f}")

@@ -11,9 +11,6 @@ SETTLE = 2 / REFERENCE_HZ + 0.1e-9
 WINDOW = 6.5e-9
 SEGMENT = SETTLE + WINDOW
 LEAD_IN = 10e-9
-BIAS_CYCLES = 120
-BIAS_WINDOW = 10 / REFERENCE_HZ
-SWING = 0.4
 RING_PORTS = ("vdd 0 vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5 "
               "inj_en out1_p out1_n out2_p out2_n out3_p out3_n")
 SAVES = ("v(out3_p)", "v(out3_n)")
@@ -22,44 +19,6 @@ SAVES = ("v(out3_p)", "v(out3_n)")
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-
-def settled_bias(env):
-    """Every node of replica_bias at the end of a run of it alone.
-
-    The run ends on a whole number of reference cycles, so the switched
-    reference starts the sweep at the phase where it was left. Its mean
-    values alone leave a sawtooth offset that takes about 400 ns to fade.
-    """
-    vdd = env["vdd"]
-    stop = BIAS_CYCLES / REFERENCE_HZ
-    start = stop - 2 * BIAS_WINDOW - 1e-9
-    text = "\n".join([
-        "* Bias settling",
-        spice.include_lines(env, "spice/replica_bias.spice", "bench/supply.spice"),
-        "xbias    vdd 0 ibias ref vbn vbp replica_bias",
-        f".ic v(xbias.vref)={vdd - SWING:.3f} v(xbias.xreference.switched)={vdd - SWING:.3f}",
-        f".ic v(xbias.xreference.alive)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 100p {stop:.6e} {start:.6e} 200p",
-        "wrdata bias.txt all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    spice.run(text, env["workdir"], "bias")
-    path = env["workdir"] / "bias.txt"
-    names = path.read_text().split("\n", 1)[0].split()
-    nodes = [name for name in names if name in ("vbn", "vbp") or name.startswith("xbias.") and "#" not in name]
-    wave = spice.read_table(path, ["time", *nodes])
-    late = measure.mean(wave["time"], wave["xbias.vref"], stop - BIAS_WINDOW, stop)
-    early = measure.mean(wave["time"], wave["xbias.vref"], stop - 2 * BIAS_WINDOW, stop - BIAS_WINDOW)
-    if abs(late - early) > 1e-3:
-        raise measure.MeasureError(f"vref still moves by {1e3 * (late - early):.1f} mV at {stop * 1e6:.2f} us")
-    return {node: float(wave[node][-1]) for node in nodes}
-
 
 def sweep_deck(env, bias, schedule, stop):
     vdd = env["vdd"]
@@ -102,7 +61,7 @@ def sweep_deck(env, bias, schedule, stop):
 
 def sweep(env, codes):
     """Free-running frequency of each code, each settled two reference cycles first."""
-    bias = settled_bias(env)
+    bias = decks.settle_bias(env, ["spice/replica_bias.spice"])
     schedule = [(0.0 if i == 0 else LEAD_IN + i * SEGMENT, code) for i, code in enumerate(codes)]
     stop = LEAD_IN + len(codes) * SEGMENT
     spice.run(sweep_deck(env, bias, schedule, stop), env["workdir"], "core")

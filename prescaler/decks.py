@@ -13,11 +13,14 @@ EDGE = 100e-12
 LEAD_IN = 40e-9
 
 # The calibrator applies a code and waits two reference cycles before it
-# counts, so no sweep measures a code sooner. The first code waits longer,
-# because the converter's self-bias takes about 60 ns to centre its output
-# chain after the ring starts at ss and -40 C.
+# counts, so no sweep measures a code sooner. The first code also waits
+# through a lead-in, because the ring's start from its balanced point
+# moves vbp by about 20 mV through the loads' gate capacitance, and the
+# replica loop takes about 100 ns to bring it back. The sweep reads the
+# ring's own outputs, so the converter's self-bias does not bear on it.
 CODE_SETTLE = 2 / REFERENCE_HZ
 SWEEP_LEAD_IN = 100e-9
+RING_OUTPUT = ("v(xdut.out3_p)", "v(xdut.out3_n)")
 
 # A sweep judged on its steps alone may run coarse, which halves its CPU
 # time. Against the 10 ps step it lowers f0 by about 0.3% and moves each
@@ -32,66 +35,89 @@ COARSE_RELTOL = 2e-3
 # ----------------------------------------------------------------------
 
 BIAS_NODES = ("vbn", "vbp", "xbias.vref", "xbias.xreference.switched")
-BIAS_STOP = 1.2e-6
+BIAS_CYCLES = 120
 BIAS_WINDOW = 10 / REFERENCE_HZ
 
 
-def settle_bias(env, name="bias"):
-    """Settled bias nodes from a run of replica_bias alone.
+def settle_bias(env, files=(), name="bias"):
+    """Every node of replica_bias at the end of a run of it alone.
 
     The switched reference has no DC operating point and settles with a
-    time constant near 100 ns, so every transient of the whole prescaler
-    starts from the values that this short run reaches. The two last
-    windows of ten reference cycles must agree, or the run fails.
+    time constant near 100 ns, so every transient starts from the state
+    that this run reaches. The run ends on a whole number of reference
+    cycles, so the reference starts each deck at the phase where it was
+    left. Mean values alone leave a sawtooth offset that takes about
+    400 ns to fade. The two last windows of ten reference cycles must
+    agree, or the run fails.
     """
     vdd = env["vdd"]
-    saves = [f"v({node})" for node in BIAS_NODES]
+    stop = BIAS_CYCLES / REFERENCE_HZ
+    start = stop - 2 * BIAS_WINDOW - 1e-9
     text = "\n".join([
         "* Bias settling",
-        spice.include_lines(env),
-        f".include {spice.ROOT / 'bench/supply.spice'}",
+        spice.include_lines(env, *files, "bench/supply.spice"),
         "xbias    vdd 0 ibias ref vbn vbp replica_bias",
         f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
         f".ic v(xbias.xreference.alive)={vdd}",
-        *spice.transient(BIAS_NODES, "100p", BIAS_STOP, "200p", "bias.txt", saves),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 100p {stop:.6e} {start:.6e} 200p",
+        "wrdata bias.txt all",
+        ".endc",
+        ".end",
+        "",
     ])
     spice.run(text, env["workdir"], name)
-    wave = spice.read_table(env["workdir"] / "bias.txt", ["time", *saves])
-    settled = {}
-    for node, column in zip(BIAS_NODES, saves):
-        late = measure.mean(wave["time"], wave[column], BIAS_STOP - BIAS_WINDOW, BIAS_STOP)
-        early = measure.mean(wave["time"], wave[column],
-                             BIAS_STOP - 2 * BIAS_WINDOW, BIAS_STOP - BIAS_WINDOW)
+    path = env["workdir"] / "bias.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    nodes = [n for n in names if n in ("vbn", "vbp") or n.startswith("xbias.") and "#" not in n]
+    missing = [node for node in BIAS_NODES if node not in nodes]
+    if missing:
+        raise MeasureError(f"{path} has no column for {', '.join(missing)}")
+    wave = spice.read_table(path, ["time", *nodes])
+    for node in BIAS_NODES:
+        late = measure.mean(wave["time"], wave[node], stop - BIAS_WINDOW, stop)
+        early = measure.mean(wave["time"], wave[node], stop - 2 * BIAS_WINDOW, stop - BIAS_WINDOW)
         if abs(late - early) > 1e-3:
             raise MeasureError(
                 f"bias node {node} still moves by {1e3 * (late - early):.1f} mV "
-                f"at {BIAS_STOP * 1e6:.1f} us")
-        settled[node] = late
-    return settled
+                f"at {stop * 1e6:.2f} us")
+    return {node: float(wave[node][-1]) for node in nodes}
 
 
-def running_bias(env, start, stop):
-    """Bias nodes averaged over [start, stop] of the last whole-prescaler run.
+def whole_cycle(time):
+    """Last start of a reference cycle at or before time."""
+    if time < 1 / REFERENCE_HZ:
+        raise MeasureError(f"no whole reference cycle before {time:.3e} s")
+    return np.floor(time * REFERENCE_HZ * (1 + 1e-12)) / REFERENCE_HZ
+
+
+def running_bias(env, time):
+    """Bias nodes of the last whole-prescaler run at a reference cycle start.
 
     A lock run that starts from these values starts with the bias as the
-    running ring holds it, not as replica_bias alone settles.
+    running ring holds it, at the reference phase where each deck starts.
     """
-    columns = [f"v(xdut.{node})" for node in BIAS_NODES]
+    time = whole_cycle(time)
+    columns = [f"v(xdut.{node})" for node in env["bias"]]
     wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *columns])
-    return {node: measure.mean(wave["time"], wave[column], start, stop)
-            for node, column in zip(BIAS_NODES, columns)}
+    distinct = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    if not wave["time"][0] <= time <= wave["time"][-1]:
+        raise MeasureError(f"{time:.3e} s lies outside the last run")
+    return {node: float(np.interp(time, wave["time"][distinct], wave[column][distinct]))
+            for node, column in zip(env["bias"], columns)}
 
 
 def initial_conditions(vdd, bias):
     """Bias nodes at their settled values and a kick on stage 1.
 
-    The reference detector starts as if ref had been running. The ring
-    starts from an offset on stage 1, because a simulator holds a
-    symmetric ring at its balanced point.
+    The ring starts from an offset on stage 1, because a simulator holds
+    a symmetric ring at its balanced point.
     """
     lines = [f".ic v(xdut.{node})={value:.5f}" for node, value in bias.items()]
-    lines.append(f".ic v(xdut.xbias.xreference.alive)={vdd}")
     lines.append(f".ic v(xdut.out1_p)={vdd} v(xdut.out1_n)={vdd - 0.3:.3f}")
     return "\n".join(lines)
 
@@ -141,7 +167,7 @@ def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.
         # The default abstol and vntol stalled a 64-code sweep on a code
         # edge with "timestep too small".
         ".options method=gear maxord=2 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        *spice.transient([*saves, *(f"v(xdut.{node})" for node in BIAS_NODES)],
+        *spice.transient([*saves, *(f"v(xdut.{node})" for node in env["bias"])],
                          "5p", stop, "10p", "wave.txt"),
     ]
     return "\n".join(lines)
@@ -170,19 +196,20 @@ def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_I
     stop = schedule[-1][3]
     extra = f".options reltol={COARSE_RELTOL:g}" if coarse else ""
     text = deck(env, "Free-running code sweep", {"fin": fin, "amp": amp},
-                sources, stop, ["clk_out"], extra)
+                sources, stop, list(RING_OUTPUT), extra)
     if coarse:
         fine = f"tran 5p {stop:.6e} 0 10p"
         if text.count(fine) != 1:
             raise spice.SimulationError("the sweep deck has no transient line to coarsen")
         text = text.replace(fine, f"tran 5p {stop:.6e} 0 {COARSE_STEP}")
     spice.run(text, env["workdir"], name)
-    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", "clk_out"])
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *RING_OUTPUT])
 
     # wrdata prints nine digits, so two close time points can print alike
-    time, clock = wave["time"], wave["clk_out"]
+    time = wave["time"]
+    swing = wave[RING_OUTPUT[0]] - wave[RING_OUTPUT[1]]
     distinct = np.concatenate(([True], np.diff(time) != 0))
-    rise = measure.crossings(time[distinct], clock[distinct], env["vdd"] / 2)
+    rise = measure.crossings(time[distinct], swing[distinct], 0.0, "rise")
 
     frequencies = np.array([measure.frequency(rise, first, last)
                             for _, _, first, last in schedule])

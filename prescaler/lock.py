@@ -14,9 +14,9 @@ SEGMENT = 10e-9
 def calibrate(env, fcal, amp):
     """Sampled sweep, bank fit and the calibrator against the fitted ring."""
     frequencies = decks.sweep(env, bank.SWEEP_CODES, fcal, amp, SEGMENT)
-    *_, start, stop = bank.schedule(bank.SWEEP_CODES, decks.SWEEP_LEAD_IN, decks.CODE_SETTLE,
-                                    SEGMENT)[-1]
-    env["bias"] = decks.running_bias(env, start, stop)
+    *_, stop = bank.schedule(bank.SWEEP_CODES, decks.SWEEP_LEAD_IN, decks.CODE_SETTLE,
+                             SEGMENT)[-1]
+    env["bias"] = decks.running_bias(env, stop)
     coefficients = bank.fit_periods(bank.SWEEP_CODES, frequencies)
     table = bank.periods(coefficients)
     result = search.run_search(table, search.target_for(fcal), env["workdir"] / "search")

@@ -16,8 +16,11 @@ at 400 mV per phase. `make lock-range` runs the five corners at 400 and
 
 One run takes 17 to 30 minutes of CPU, so the table was run only at
 the corners below, and never at 200 mV. Attempts 0 to 2 ran on copies of
-the working tree that were never committed, so their figures cannot be
-rerun exactly. Their differences from the committed cells are given.
+the working tree before the bank and converter of this commit, so their
+figures cannot be rerun exactly. Attempts 1 and 2 are kept as patches
+against the committed cells (runs/lock_drive_14_shunt.patch, 14 shunt
+units and a 3-unit trim, and runs/lock_trim_1_unit.patch), applied to a
+copy of the tree and run with the same command.
 
 ## 1. Attempts
 
@@ -25,7 +28,7 @@ rerun exactly. Their differences from the committed cells are given.
 |---|---|---|---|---|---|---|
 | 0 | ring stage of this commit (low-threshold loads, cross-coupled pair, 8 um DC tail and 8 um injection device), the linear buffers and transmission-gate exchange of the earlier commit e11fdb2 (30 to 88 mV at the tail gate), 3-unit lock trim | +0.44%, 2.39% | +1.64%, 1.65% | +2.23%, 1.24% | lock held past -8% | no clock for 60 ns (converter) |
 | 1 | as 0 with the limited buffers and NAND exchange (52 to 68 mV at the injection gate, 14 shunt units) | +1.33%, 1.91% | +1.61%, 1.63% | +2.49%, 1.08% | did not finish in 30 min | no clock for 60 ns (converter) |
-| 2 | as 1 with 6 shunt units (89 to 124 mV, runs/lock_drive_100mv.patch) and a 1-unit lock trim | lock held past -6% | -1.15%, 2.58% | -1.11%, 1.76% | lock held past -6% | not run |
+| 2 | as 1 with 6 shunt units (89 to 124 mV) and a 1-unit lock trim | lock held past -6% | -1.15%, 2.58% | -1.11%, 1.76% | lock held past -6% | not run |
 
 Each cell gives the centre, then the half-range. The committed design is
 attempt 2 with a 2-unit lock trim, judged by the lock, hold and
