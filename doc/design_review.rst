@@ -149,7 +149,8 @@ the plan and were checked here by simulation where a part exists. Rows
 The first landed circuit was read as netlists and waveforms and run at
 tt and at the corners, and the changed plan was read once more. The
 table below keeps those findings. Rows 16 to 23 were found by running
-the circuit, rows 24 to 27 by reading the plan.
+the circuit, rows 24 to 27 by reading the plan, and rows 28 and 29 by
+running the drawn core and the temperature rows.
 
 .. list-table::
    :header-rows: 1
@@ -231,11 +232,15 @@ the circuit, rows 24 to 27 by reading the plan.
      - The lock transient started before the bias settled, and the
        locked phase crept about 7 degrees over 100 output cycles.
      - Moderate
-     - The lock and lock-range runs start from the bias nodes averaged
-       over the last window of their own code sweep, with the ring
-       running.
-     - lock_typical; the locked phase against the edge index is not
-       plotted yet.
+     - Every transient starts from all nodes of replica_bias, taken at
+       the start of a reference cycle: from a run of the bias alone for
+       the code sweeps, and from the end of the run's own sweep, with the
+       ring running, for the lock. Four averaged nodes had left a
+       sawtooth offset that faded over about 400 ns. The drift at tt and
+       2.45 GHz fell from 4.1 to 1.2 degrees (`signoff sim
+       signoff/prescaler.toml lock --corner tt`, schematic, before and
+       after the change).
+     - lock_typical; doc/plots/lock_phase_tt.png.
    * - 24
      - A three-stage ring swings only about 0.6 of I_tail x R_L.
      - Serious
@@ -265,4 +270,21 @@ the circuit, rows 24 to 27 by reading the plan.
        low among them (runs/crossed_corners.md). The ring at ss and
        -40 C runs far faster than the plan's spread.
      - runs/crossed_corners.md.
-
+   * - 28
+     - The drawn core carries about 50 fF of wiring a output, so it ran
+       17% slower than the schematic at code 0 and spanned 1.40 to 1.63.
+       Its small bits are light, because their plate wiring a unit is up
+       to 3.5 times that of bit 5, and its steps reach 2.0 to 2.5%.
+     - Serious
+     - The fixed load is 22 units, and the prescaler carries the core's
+       wiring at its top level while it simulates the schematic
+       (doc/notes/drawn_core_wiring.md). Equal plate wiring a unit is
+       not drawn yet. Not closed.
+     - core_bank_span in signoff/ring_core.toml.
+   * - 29
+     - At ss the ring runs 23% faster at -40 C than at 105 C with the
+       swing held, so a code found at one extreme does not lock at the
+       other.
+     - Serious
+     - None yet (doc/notes/ring_f0_moves_with_temperature.md).
+     - lock_after_temperature_change.

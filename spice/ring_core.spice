@@ -70,7 +70,9 @@ xinject  tail  gate vss  vss sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32
 .subckt ring_core_bank out vss code_0 code_1 code_2 code_3 code_4 code_5 trim
 
 * Fixed load
-xfixed    out     vss     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=34
+* The drawn core adds about 40 fF of wiring to every output, which takes
+* the place of 12 of the 34 planned fixed units.
+xfixed    out     vss     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=22
 
 * Binary units
 xunit_0   out     bit_0   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1

@@ -24,20 +24,26 @@ ref (96 MHz) ──┴──────────── calibrator ─ code[5
 
 | Block | File | Function |
 |---|---|---|
-| input_buffer (x3) | spice/input_buffer.spice | AC-coupled self-biased inverter, split nfet and pfet gates |
-| phase_exchange | spice/phase_exchange.spice | A, C, B to tails 1, 2, 3 in lock, A to every tail in calibration, 16 fF coupling to each tail gate |
-| ring_core | spice/ring_core.spice | three CML stages with PMOS triode loads, 6-bit bank and lock trim on every output |
-| replica_bias | spice/replica_bias.spice | tail mirror, switched-capacitor swing reference, OTA and quarter-size replica stage |
-| cml_to_cmos | spice/cml_to_cmos.spice | AC-coupled self-biased inverters on stage 3, keepers, output chain, dummies on stages 1 and 2 |
+| input_buffer (x3) | spice/input_buffer.spice | AC-coupled inverter with split gates, pfet mirrored from vbn, then a two-inverter limiter biased at its own threshold |
+| phase_exchange | spice/phase_exchange.spice | NAND gates with full gate drive route A, C, B to tails 1, 2, 3 in lock and A to every tail in calibration, MIM divider to each injection gate (106 mV at tt for 400 mV in) |
+| ring_core | spice/ring_core.spice | three CML stages (low-threshold triode loads, cross-coupled pair, DC tail beside an injection device), 6-bit bank with one switch a unit and lock trim on every output |
+| replica_bias | spice/replica_bias.spice | tail mirror with decoupled vbn, switched-capacitor swing reference on one MIM plate, OTA and a half stage built from the ring's own fingers |
+| cml_to_cmos | spice/cml_to_cmos.spice | AC-coupled self-biased inverters on stage 3 with held bias, output chain, dummies on stages 1 and 2 |
 | calibrator | rtl/calibrator.sv | reset synchroniser, six-trial search, nearest of codes c and c + 1, range_error |
 | ring_counter | rtl/ring_counter.sv | two-bit Johnson counter, clock gate, 8-bit upper counter |
+
+The ring core is also drawn (layout/ring_core.py, a klayout.db script
+with explicit placement and wires). The picture below was written by
+layout/plot_ring_core.py from build/gds/ring_core.gds.
+
+![Ring core layout](doc/plots/ring_core_layout.png)
 
 Two departures from the plan were forced by simulation and are kept as
 design notes (doc/notes). Calibration drives every tail from buffer A,
 because input order lines up the fin/2 pull and the ring ran at fin/2.
-Three bank units per output are switched in during calibration and out in
+Two bank units per output are switched in during calibration and out in
 lock, because lock order pulls the ring below the frequency that the
-search measures.
+search measures (doc/notes/lock_order_shifts_the_ring.md).
 
 ## 2. Ports
 
@@ -93,8 +99,9 @@ in signoff/pending.
 ## 4. Use
 
 The tools below must be on the machine: `signoff` (the project's sign-off
-command), ngspice, Icarus Verilog (iverilog, vvp), Python 3.10 or newer
-with NumPy, and the SKY130 PDK under $PDK_ROOT.
+command), ngspice, Icarus Verilog (iverilog, vvp), Magic and Netgen,
+Python 3.10 or newer with NumPy and the klayout module, and the SKY130 PDK
+under $PDK_ROOT.
 
 The prescaler calibrated and locked at 2.45 GHz at the typical corner,
 printing its figures:
@@ -106,7 +113,10 @@ then signoff/pending):
 
     make test
 
-`make test` installs pytest if it is missing. `.ci/run` installs what the
+`make layout` writes build/gds/ring_core.gds, and `make test` draws it
+first. `make lock-range` runs the lock-range table over the five corners
+(about 20 to 30 CPU minutes a run). `make test` installs pytest if it is
+missing. `.ci/run` installs what the
 tests use and calls `make test`.
 
 ## 5. Sign-off
@@ -121,10 +131,11 @@ or not built yet. signoff/pending lists every one of them.
 | Folder | Contents |
 |---|---|
 | spice/ | the five blocks and the top level (prescaler.spice) |
+| layout/ | the ring core's layout script and its picture script |
 | rtl/ | calibrator, ring counter, clock gate and the logic top |
 | bench/ | block benches, stability and start-up decks, the logic testbenches |
-| prescaler/ | Python benches: lock, bank, calibration, drive shift, logic, and their measurements |
+| prescaler/ | Python benches: lock, bank, calibration, core, lock range, drive shift, logic, and their measurements |
 | tests/ | pytest tests, test cases and planted faults |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and plots |
 | runs/ | recorded runs, each with the command that made it |
