@@ -90,8 +90,9 @@ the plan and were checked here by simulation where a part exists. Rows
      - Calibration drives every tail from buffer A, which cancels fin/4
        by symmetry. The exchange bench measures the cancellation (about
        -52 dB at tt).
-     - cancel_db of the exchange bench. The run over mismatch samples
-       is not made yet.
+     - cancel_db of the exchange bench, and the pull bench over the ten
+       mismatch samples at tt, where no code was pulled onto fin/4
+       (runs/calibration_pull_mismatch.md).
    * - 10
      - A ring just outside its lock range can drift under 10 degrees in
        32 cycles.
@@ -105,8 +106,8 @@ the plan and were checked here by simulation where a part exists. Rows
      - Serious
      - The lock bench calibrates at one temperature extreme and locks at
        the other.
-     - lock_after_temperature_change at ss_hot and ss_cold. At ss_cold
-       it shares the lock row's failure (signoff/pending).
+     - lock_after_temperature_change at ss_hot and ss_cold, missed at
+       both, because f0 moves by 23% over the range (row 29).
    * - 12
      - The swing held by the replica followed 1/C_ref of MIM units (320
        to 535 mV over the capacitor corners).
@@ -149,8 +150,8 @@ the plan and were checked here by simulation where a part exists. Rows
 The first landed circuit was read as netlists and waveforms and run at
 tt and at the corners, and the changed plan was read once more. The
 table below keeps those findings. Rows 16 to 23 were found by running
-the circuit, rows 24 to 27 by reading the plan, and rows 28 and 29 by
-running the drawn core and the temperature rows.
+the circuit, rows 24 to 27 by reading the plan, and rows 28 to 30 by
+running the drawn core, the temperature rows and the pull run.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,10 @@ running the drawn core and the temperature rows.
        depends on the corner and grows with the drive, and no
        calibration order can reproduce it
        (doc/notes/lock_order_shifts_the_ring.md). A 2-unit lock trim
-       takes out the mean. Not closed.
+       takes out the mean. Lock, hold and sensitivity now hold at the
+       five corners (0.65 to 7.03 degrees) and 9 of 10 mismatch samples
+       lock, sample 9 does not (runs/ci_table.md, schematic). Not
+       closed.
      - lock, hold, sensitivity and lock_mismatch; the lock-range table
        runs/lock_range_by_corner.md.
    * - 17
@@ -288,3 +292,12 @@ running the drawn core and the temperature rows.
      - Serious
      - None yet (doc/notes/ring_f0_moves_with_temperature.md).
      - lock_after_temperature_change.
+   * - 30
+     - The code sweep behind the search is taken while vbp still
+       recovers from the ring's start, so a code counted alone can run
+       up to 5.7% from where the fit puts it (mismatch sample 9, which
+       does not lock).
+     - Serious
+     - None yet (doc/notes/sweep_inside_bias_transient.md). Finding 9's
+       pull was not seen in any sample.
+     - lock_mismatch; runs/calibration_pull_mismatch.md.

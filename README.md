@@ -64,37 +64,49 @@ The ports of the prescaler and its logic are listed below.
 ## 3. Results
 
 The table below gives the rows of the specification as the last whole
-sign-off run printed them (runs/ci_run.txt, `signoff run
-signoff/prescaler.toml` called by `.ci/run` on a clean clone). Every
-analog figure comes from the schematic with estimated wire loads.
-Residual and search time come from the calibration model (the bank fit of
-a transistor sweep) driven by the logic in Icarus. No layout is drawn
-yet, so no figure is extracted.
+sign-off run printed them (runs/ci_run.txt and runs/ci_table.md, made by
+`.ci/run` on a clean clone). Every prescaler figure comes from the
+schematic, with the drawn core's wiring carried as a 46 fF estimate on
+each ring output, because the prescaler does not simulate the extracted
+core yet (signoff/pending). The drawn core's own row comes from its
+extracted netlist (capacitance only). Residual and search time come from
+the calibration model (the bank fit of a transistor sweep) driven by the
+logic in Icarus.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| lock_typical (drift at 2.45 GHz) | at most 10 deg | 4.2 deg | tt | met |
-| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 1.4 to 4.2 deg | tt, ss_hot, ss_hot_hicap | met there, missed at ss_cold (137 deg) and ff_cold (5941 deg, unlocked) |
-| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 1.6 to 4.3 deg | tt, ss_hot, ss_hot_hicap | met there, missed at ss_cold (104 deg) and ff_cold |
-| sensitivity (200 mV per phase) | at most 10 deg | 4.6 to 5.9 deg | tt, ss_hot, ff_cold | met there, missed at ss_cold and ss_hot_hicap |
-| duty | 45 to 55% | 49.7 to 51.0% | five corners | met |
-| supply_current | at most 5 mA | 2.14 mA | tt | met |
-| lock_mismatch | at most 10 deg | 3.3 to 39.7 deg | tt, 10 samples | missed in 8 samples |
-| duty_mismatch | 45 to 55% | 48.3 to 51.0% | tt, 10 samples | met |
-| bank_step | at most 1.3% | 1.16 to 1.53% | tt, ss_hot, ss_hot_hicap, ff_cold | missed (1.31% at tt), not measured at ss_cold |
-| bank_span | at least 1.6 | 1.55 to 1.82 | tt, ss_hot, ss_hot_hicap, ff_cold | missed at ss_hot, not measured at ss_cold |
-| stability (phase margin) | at least 60 deg | 68.8 deg at tt, 24.7 deg at ss_cold | four corners | missed, deck stops at ss_hot_hicap |
-| replica_swing (own row) | 340 to 460 mV | 400 mV at tt, 320 to 535 mV elsewhere | five corners | missed at the four other corners |
-| startup | at most 2 us | 0.64 to 0.93 us | five corners | met |
-| residual (model driven by the logic) | within 1% | -0.57 to +0.74% | tt, ss_hot, ss_hot_hicap, ff_cold | met there, missed at ss_cold (12.2%) |
+| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.14 deg | tt | met |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.65 to 6.96 deg | five corners | met |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.66 to 7.03 deg | five corners | met |
+| sensitivity (200 mV per phase) | at most 10 deg | 0.67 to 4.83 deg | five corners | met |
+| duty | 45 to 55% | 48.0 to 49.8% | five corners | met |
+| supply_current | at most 5 mA | 2.72 mA | tt | met |
+| lock_mismatch | at most 10 deg | 1.06 to 4.72 deg, sample 9 unlocked | tt, 10 samples | missed in 1 sample |
+| duty_mismatch | 45 to 55% | 47.4 to 49.3% | tt, 10 samples | met |
+| bank_step | at most 1.3% | 0.77 to 1.23% | five corners | met |
+| bank_span | at least 1.6 | 1.47 to 1.79 | five corners | missed at ss_hot (1.47) and ss_cold (1.48) |
+| stability (phase margin) | at least 60 deg | 75.8 to 82.0 deg | five corners | met |
+| replica_swing (own row) | 340 to 460 mV | 357 to 449 mV | five corners | met |
+| startup | at most 2 us | 0.58 to 0.91 us | five corners | met |
+| residual (model driven by the logic) | within 1% | -0.63 to +0.91% | five corners | met |
 | search_time | at most 5 us | 4.28 us | five corners | met |
+| lock_after_temperature_change (own row) | at most 10 deg | 0.77 and 0.95 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
+| core_bank_span (drawn core, extracted) | at least 1.6 | 1.45 to 1.74 | five corners | missed at tt, ss_hot and ss_cold |
 | model_agreement, flow rows | | | | not built yet |
-| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 1.5 to 3.8 deg at ss_hot and at 2.352 GHz at tt and ss_cold | | missed elsewhere |
+| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.69 to 1.72 deg at 2.352 GHz at four corners | five corners | missed at 2.548 GHz and at ss_hot_hicap |
 | calibration_yield (stretch) | | | | not built yet |
 
+The plot below shows the phase of every output edge against fin after
+inj_en rises, at tt and 2.45 GHz (schematic, the lock run of the same
+sign-off run, written by prescaler/plot_lock_phase.py). The drift row
+judges edges 65 to 97 (shaded).
+
+![Locked phase at tt](doc/plots/lock_phase_tt.png)
+
 Rows not met, and every part not built yet, are listed with their reasons
-in signoff/pending.
+in signoff/pending. A whole run takes about 300 CPU minutes, over the
+200 that a run may take (runs/ci_cpu_minutes.md).
 
 ## 4. Use
 
@@ -116,15 +128,20 @@ then signoff/pending):
 `make layout` writes build/gds/ring_core.gds, and `make test` draws it
 first. `make lock-range` runs the lock-range table over the five corners
 (about 20 to 30 CPU minutes a run). `make test` installs pytest if it is
-missing. `.ci/run` installs what the
-tests use and calls `make test`.
+missing. `.ci/run` installs what the tests use and calls `make test`. The
+plots in doc/plots are written by prescaler/plot_lock_phase.py and
+layout/plot_ring_core.py, which also need matplotlib and the klayout
+module's layout view.
 
 ## 5. Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it.
-Only its last line SIGNOFF PASS means signed off. Today the run ends in
-SIGNOFF OPEN, because the rows and parts in signoff/pending are not met
-or not built yet. signoff/pending lists every one of them.
+It runs two configurations: signoff/prescaler.toml (every row of the
+specification, kind models) and signoff/ring_core.toml (the drawn core's
+DRC in KLayout and Magic, LVS in Netgen, extraction and its own span row,
+kind analog). Only the last line SIGNOFF PASS means signed off. Today both
+runs end in SIGNOFF OPEN, because the rows and parts in signoff/pending
+are not met or not built yet. signoff/pending lists every one of them.
 
 ## 6. Repository
 

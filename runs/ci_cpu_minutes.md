@@ -1,30 +1,54 @@
 # CPU minutes of each bench in a whole sign-off run
 
-Made by `time signoff run signoff/prescaler.toml` on 8 cores at commit
-64d2923 (the rows of runs/ci_run.txt less replica_swing), schematic, then
-measured from the run folders under build/signoff/prescaler/spec: for
-each run, the time from its first written deck to its last written file. Every run is one ngspice thread,
-and the sum (74.3 minutes) agrees with the 74.7 CPU minutes that `time`
-gave for the whole command, so the figures stand for CPU minutes. The
-wall time of the whole run was 10.7 minutes, and the fault reruns took
-61 s of it.
+Made by running both configurations at once on 8 cores, on the circuits
+and benches of commit 414e3f6 (schematic for the prescaler, extracted for
+ring_core):
+
+    /usr/bin/time -v signoff run signoff/prescaler.toml
+    /usr/bin/time -v signoff run signoff/ring_core.toml
+
+`time` gave 290 CPU minutes and 42.5 minutes of wall time for the
+prescaler, and 9.8 CPU minutes and 3.7 minutes for ring_core, about 300
+CPU minutes in all. The table was then made by
+
+    python3 runs/bench_minutes.py build/signoff/prescaler build/signoff/ring_core
+
+which takes each run folder's time from its first written file to its
+last. Every run is one ngspice thread, so these stand for CPU minutes
+while a core is free for each run. The core runs shared the machine with
+the prescaler's, so their 15.5 minutes overstate the 9.8 that `time` gave.
 
 ```
-bench           runs  mean min  max min  sum min
-bank               5      2.17     2.30     10.9
-calibration        5      0.57     0.67      2.9
-lock              54      0.99     1.13     53.4
-logic              1      0.04     0.04      0.0
-stability          5      0.27     0.28      1.3
-startup            5      1.15     1.79      5.8
-all               75                        74.3
+bench                     runs  mean min  max min  sum min
+prescaler/bank               5      5.05     5.38     25.2
+prescaler/bias               5      0.32     0.35      1.6
+prescaler/calibration        5      2.43     4.22     12.1
+prescaler/lock              54      4.26     6.86    230.3
+prescaler/logic              1      0.04     0.04      0.0
+prescaler/stability          5      0.78     0.96      3.9
+prescaler/startup            5      4.74    10.50     23.7
+ring_core/core               5      3.10     3.52     15.5
+all                         85                       312.4
 ```
 
-Against the budgets of a run: lock 1.13 minutes at most (budget 2),
-bank 2.30 (budget 3), calibration 0.67 (budget 1.5), stability 0.28 and
-startup 1.79 (budget 2). The block benches (buffer, exchange, ring,
-converter) and the drive bench feed no row, so signoff does not run them.
-The later run of runs/ci_run.txt adds the bias bench (five runs of about
-0.25 minutes for the row replica_swing). Its folder times, taken while
-other simulations shared the machine, sum to 102 minutes and are not
-CPU minutes.
+The budget of a whole run is about 200 CPU minutes, so this run is about
+half as much again over it. The lock bench takes three quarters of it. A
+lock run is one sweep of eight codes (100 ns of lead-in, then two
+reference cycles of settling and a 10 ns window a code, 347 ns in all)
+and one lock transient (15 ns before inj_en, then room for 103 output
+cycles, 203 ns), and the simulator takes about 0.45 s a nanosecond with
+the limited input path switching at fin. The bank bench's lead-in was cut
+from 500 to 100 ns once every node of the bias started at a reference
+cycle.
+
+## Attempts at the lock bench
+
+| Attempt | Change | Outcome |
+|---|---|---|
+| 1 | lead-in 30 ns and a 6.5 ns window in the sweep (runs/cpu_short_sweep.patch, run on the 34-unit bank of commit 1b17634) | about a fifth off a lock run, but code 0 ran at 773.8 MHz against 762.2 MHz with the 100 ns lead-in at tt, and code 31 ran below code 32. vbp is still about 10 mV from its running value 50 ns after the start (calibration sweep at tt), so the shorter lead-in measures code 0 inside the bias transient (doc/notes/sweep_inside_bias_transient.md). Not kept |
+| 2 | trtol 15 and reltol 2e-3 alone, on the first 60 ns of the tt lock deck run by hand under `/usr/bin/time` | 28.3 s against 29.6 s, 4% less. A 20 ps largest step alone gave 23.4 s |
+| 3 | trtol 15, reltol 2e-3 and a 20 ps largest step in every whole-prescaler deck (runs/cpu_looser_tolerances.patch, against commit 414e3f6) | 15.7 s on the same 60 ns, 47% less, and about 2.9 minutes a lock run in the whole sign-off run. The calibrated codes mostly held (22 at tt, 10 at ss_hot_hicap), but the drift rose at every corner: 2.38 against 1.14 degrees at tt, 2.3 to 6.2 against 0.8 to 1.8 at ss_cold, 4.4 to 6.1 against 0.8 to 1.3 at ff_cold, and sensitivity at ff_cold missed with 11.7 degrees against 1.2. The run was stopped after the lock bench. Not kept |
+
+None of the three attempts brings a whole run under 200 CPU minutes
+without either measuring inside the bias transient or moving figures that
+are met. The item stays in signoff/pending.
