@@ -87,3 +87,44 @@ def test_band_grid():
     assert len(calibration.BAND) == 41
     assert calibration.BAND[0] == pytest.approx(2.35e9)
     assert calibration.BAND[-1] == pytest.approx(2.55e9)
+
+
+# ----------------------------------------------------------------------
+# Bias state taken from a run
+# ----------------------------------------------------------------------
+
+CYCLE = 1 / decks.REFERENCE_HZ
+
+
+def test_whole_cycle():
+    assert decks.whole_cycle(2.5 * CYCLE) == pytest.approx(2 * CYCLE)
+    assert decks.whole_cycle(3 * CYCLE) == pytest.approx(3 * CYCLE)
+    with pytest.raises(MeasureError):
+        decks.whole_cycle(0.5 * CYCLE)
+
+
+def write_wave(folder, nodes, stop=5 * CYCLE):
+    """Each node ramps at its own rate, so a swapped column shows."""
+    time = np.linspace(0.0, stop, 501)
+    columns = [time] + [k * 1e6 * time for k in range(1, len(nodes) + 1)]
+    header = " ".join(["time", *(f"v(xdut.{node})" for node in nodes)])
+    np.savetxt(folder / "wave.txt", np.column_stack(columns), header=header, comments="")
+
+
+def test_running_bias_reads_each_node_at_a_cycle_start(tmp_path):
+    nodes = ["vbn", "xbias.vref"]
+    write_wave(tmp_path, nodes)
+    env = {"workdir": tmp_path, "bias": dict.fromkeys(nodes, 0.0)}
+    bias = decks.running_bias(env, 3.7 * CYCLE)
+    assert bias["vbn"] == pytest.approx(1e6 * 3 * CYCLE)
+    assert bias["xbias.vref"] == pytest.approx(2e6 * 3 * CYCLE)
+
+
+def test_running_bias_bad_input_fails(tmp_path):
+    write_wave(tmp_path, ["vbn"])
+    with pytest.raises(MeasureError):
+        decks.running_bias({"workdir": tmp_path, "bias": {"vbp": 0.0}}, 3 * CYCLE)
+    with pytest.raises(MeasureError):
+        decks.running_bias({"workdir": tmp_path, "bias": {"vbn": 0.0}}, 9 * CYCLE)
+    with pytest.raises(MeasureError):
+        decks.running_bias({"workdir": tmp_path / "none", "bias": {"vbn": 0.0}}, 3 * CYCLE)

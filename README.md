@@ -1,13 +1,13 @@
 # domil prescaler
 
-A self-calibrating, three-phase injection-locked divide-by-4 prescaler in
-SKY130. It takes the three 120-degree phases of a 2.35 to 2.55 GHz ring
-VCO and delivers a CMOS clock at exactly fin/4 (612.5 MHz at 2.45 GHz)
-after a start-up calibration. A three-stage CML ring runs near fin/4, and
-every NMOS tail carries one input phase. At start-up a successive
-approximation search sets a 6-bit MIM bank with injection arranged so that
-it exerts no net pull, and the ring then locks with only the residual of
-the search to pull in.
+A self-calibrating, three-phase injection-locked divide-by-4 prescaler
+in SKY130. It takes the three 120-degree phases of a 2.35 to 2.55 GHz
+ring VCO and delivers a CMOS clock at exactly fin/4 (612.5 MHz at 2.45
+GHz) after a start-up calibration. A three-stage CML ring runs near
+fin/4, and an injection device beside each stage's tail carries one
+input phase. At start-up a successive approximation search sets a 6-bit
+MIM bank with injection arranged so that it exerts no net pull, and the
+ring then locks with only the residual of the search to pull in.
 
 ## 1. Block diagram
 
@@ -33,8 +33,9 @@ ref (96 MHz) ──┴──────────── calibrator ─ code[5
 | ring_counter | rtl/ring_counter.sv | two-bit Johnson counter, clock gate, 8-bit upper counter |
 
 The ring core is also drawn (layout/ring_core.py, a klayout.db script
-with explicit placement and wires). The picture below was written by
-layout/plot_ring_core.py from build/gds/ring_core.gds.
+with explicit placement and wires, 11037 um2 as signoff reports it). The
+picture below was written by layout/plot_ring_core.py from
+build/gds/ring_core.gds.
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
@@ -105,7 +106,7 @@ judges edges 65 to 97 (shaded).
 ![Locked phase at tt](doc/plots/lock_phase_tt.png)
 
 Rows not met, and every part not built yet, are listed with their reasons
-in signoff/pending. A whole run takes about 300 CPU minutes, over the
+in signoff/pending. The clean-clone run took 336 CPU minutes, over the
 200 that a run may take (runs/ci_cpu_minutes.md).
 
 ## 4. Use

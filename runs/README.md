@@ -6,7 +6,7 @@ files were written by signoff and copied here unchanged.
 | File | Made by |
 |---|---|
 | ci_run.txt | `bash .ci/run` on a clean clone with an empty HOME, the part that `signoff run` printed for each configuration |
-| ci_table.md, ci_values.csv | the same run, build/signoff/prescaler/spec/table.md and values.csv |
+| ci_table.md, ci_values.csv | the same run, table.md and values.csv of build/signoff/prescaler/spec and build/signoff/ring_core/spec |
 | ci_cpu_minutes.md, bench_minutes.py | a whole run of both configurations under `/usr/bin/time`, and runs/bench_minutes.py on its run folders; the CPU attempts runs/cpu_short_sweep.patch and runs/cpu_looser_tolerances.patch |
 | f0_drive_removed.md | `signoff sim signoff/prescaler.toml drive --corner tt`, on an earlier design |
 | bank_switch_attempts.md | `signoff sim signoff/prescaler.toml bank --corner C` on variant bank netlists, earlier design |
@@ -18,3 +18,4 @@ files were written by signoff and copied here unchanged.
 | lock_corner_attempts.md | the lock bench's own decks on variant netlists, earlier design |
 | lock_range_by_corner.md, lock_drive_14_shunt.patch, lock_trim_1_unit.patch | `signoff sim signoff/prescaler.toml lock_range --corner C`, on the committed cells and on the two patches |
 | crossed_corners.md | `signoff sim runs/crossed/crossed.toml BENCH --corner C` |
+| calibration_pull_mismatch.md | `signoff sim signoff/prescaler.toml pull --corner tt --samples 10` |

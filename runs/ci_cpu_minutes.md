@@ -1,38 +1,43 @@
 # CPU minutes of each bench in a whole sign-off run
 
-Made by running both configurations at once on 8 cores, on the circuits
-and benches of commit 414e3f6 (schematic for the prescaler, extracted for
-ring_core):
+The clean-clone run of runs/ci_run.txt (commit 2806d19) was made on 8
+cores with an empty HOME under
 
-    /usr/bin/time -v signoff run signoff/prescaler.toml
-    /usr/bin/time -v signoff run signoff/ring_core.toml
+    /usr/bin/time -v bash .ci/run
 
-`time` gave 290 CPU minutes and 42.5 minutes of wall time for the
-prescaler, and 9.8 CPU minutes and 3.7 minutes for ring_core, about 300
-CPU minutes in all. The table was then made by
+which gave 336 CPU minutes and 48.0 minutes of wall time for the whole
+of it: pytest, the layout script, both configurations and their fault
+reruns. The table was then made by
 
     python3 runs/bench_minutes.py build/signoff/prescaler build/signoff/ring_core
 
 which takes each run folder's time from its first written file to its
-last. Every run is one ngspice thread, so these stand for CPU minutes
-while a core is free for each run. The core runs shared the machine with
-the prescaler's, so their 15.5 minutes overstate the 9.8 that `time` gave.
+last. Every run is one ngspice thread and the two configurations ran one
+after the other, so these stand for CPU minutes. The fault reruns (about
+4 minutes) are not in the table.
 
 ```
 bench                     runs  mean min  max min  sum min
-prescaler/bank               5      5.05     5.38     25.2
-prescaler/bias               5      0.32     0.35      1.6
-prescaler/calibration        5      2.43     4.22     12.1
-prescaler/lock              54      4.26     6.86    230.3
-prescaler/logic              1      0.04     0.04      0.0
-prescaler/stability          5      0.78     0.96      3.9
-prescaler/startup            5      4.74    10.50     23.7
-ring_core/core               5      3.10     3.52     15.5
-all                         85                       312.4
+prescaler/bank               5      6.04     7.04     30.2
+prescaler/bias               5      0.34     0.36      1.7
+prescaler/calibration        5      3.08     4.67     15.4
+prescaler/lock              54      4.51     7.26    243.6
+prescaler/logic              1      0.08     0.08      0.1
+prescaler/stability          5      0.96     1.05      4.8
+prescaler/startup            5      6.08    12.13     30.4
+ring_core/core               5      1.77     1.92      8.9
+all                         85                      335.0
 ```
 
-The budget of a whole run is about 200 CPU minutes, so this run is about
-half as much again over it. The lock bench takes three quarters of it. A
+An earlier run of both configurations at once on the same circuits
+(commit 414e3f6, `/usr/bin/time -v signoff run` on each) gave 290 CPU
+minutes for the prescaler and 9.8 for ring_core, with 230 minutes in the
+lock bench, so a run's CPU time moves by about a tenth from one run to
+the next on this machine.
+
+The budget of a whole run is about 200 CPU minutes, so the clean-clone
+run is about two thirds over it. The lock bench takes almost three
+quarters of it. A
 lock run is one sweep of eight codes (100 ns of lead-in, then two
 reference cycles of settling and a 10 ns window a code, 347 ns in all)
 and one lock transient (15 ns before inj_en, then room for 103 output
