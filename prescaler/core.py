@@ -6,8 +6,7 @@ import numpy as np
 
 from . import bank, decks, measure, spice
 
-REFERENCE_HZ = 96e6
-SETTLE = 2 / REFERENCE_HZ + 0.1e-9
+SETTLE = 2 / decks.REFERENCE_HZ + 0.1e-9
 WINDOW = 6.5e-9
 SEGMENT = SETTLE + WINDOW
 LEAD_IN = 10e-9

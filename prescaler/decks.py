@@ -60,15 +60,7 @@ def settle_bias(env, files=(), name="bias"):
         f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
         f".ic v(xbias.xreference.alive)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 100p {stop:.6e} {start:.6e} 200p",
-        "wrdata bias.txt all",
-        ".endc",
-        ".end",
-        "",
+        *spice.transient(["all"], "100p", stop, "200p", "bias.txt", start=start),
     ])
     spice.run(text, env["workdir"], name)
     path = env["workdir"] / "bias.txt"

@@ -82,15 +82,16 @@ def run(deck_text, workdir, name):
     return text
 
 
-def transient(saves, step, stop, max_step, wave, written=None):
+def transient(saves, step, stop, max_step, wave, written=None, start=0.0):
     """Control block of a batch transient that writes its vectors to wave."""
+    first = "0" if start == 0 else f"{start:.6e}"
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {step} {stop:.6e} 0 {max_step}",
+        f"tran {step} {stop:.6e} {first} {max_step}",
         f"wrdata {wave} " + " ".join(written or saves),
         ".endc",
         ".end",
