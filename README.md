@@ -25,7 +25,7 @@ ref (96 MHz) ──┴──────────── calibrator ─ code[5
 | Block | File | Function |
 |---|---|---|
 | input_buffer (x3) | spice/input_buffer.spice | AC-coupled inverter with split gates, pfet mirrored from vbn, then a two-inverter limiter biased at its own threshold |
-| phase_exchange | spice/phase_exchange.spice | NAND gates with full gate drive route A, C, B to tails 1, 2, 3 in lock and A to every tail in calibration, MIM divider to each injection gate (106 mV at tt for 400 mV in) |
+| phase_exchange | spice/phase_exchange.spice | NAND gates with full gate drive route A, C, B to tails 1, 2, 3 in lock and A to every tail in calibration, MIM divider to each injection gate |
 | ring_core | spice/ring_core.spice | three CML stages (low-threshold triode loads, cross-coupled pair, DC tail beside an injection device), 6-bit bank with one switch a unit and lock trim on every output |
 | replica_bias | spice/replica_bias.spice | tail mirror with decoupled vbn, switched-capacitor swing reference on one MIM plate, OTA and a half stage built from the ring's own fingers |
 | cml_to_cmos | spice/cml_to_cmos.spice | AC-coupled self-biased inverters on stage 3 with held bias, output chain, dummies on stages 1 and 2 |
@@ -33,9 +33,9 @@ ref (96 MHz) ──┴──────────── calibrator ─ code[5
 | ring_counter | rtl/ring_counter.sv | two-bit Johnson counter, clock gate, 8-bit upper counter |
 
 The ring core is also drawn (layout/ring_core.py, a klayout.db script
-with explicit placement and wires, 11037 um2 as signoff reports it). The
-picture below was written by layout/plot_ring_core.py from
-build/gds/ring_core.gds.
+with explicit placement and wires, 11037 um2 by signoff in
+runs/ci_run.txt). The picture below was written by
+layout/plot_ring_core.py from build/gds/ring_core.gds.
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
@@ -128,11 +128,11 @@ then signoff/pending):
 
 `make layout` writes build/gds/ring_core.gds, and `make test` draws it
 first. `make lock-range` runs the lock-range table over the five corners
-(about 20 to 30 CPU minutes a run). `make test` installs pytest if it is
-missing. `.ci/run` installs what the tests use and calls `make test`. The
-plots in doc/plots are written by prescaler/plot_lock_phase.py and
-layout/plot_ring_core.py, which also need matplotlib and the klayout
-module's layout view.
+(17 to 30 CPU minutes a run, runs/lock_range_by_corner.md). `make test`
+installs pytest if it is missing. `.ci/run` installs what the tests use
+and calls `make test`. The plots in doc/plots are written by
+prescaler/plot_lock_phase.py and layout/plot_ring_core.py, which also
+need matplotlib and the klayout module's layout view.
 
 ## 5. Sign-off
 
