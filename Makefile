@@ -5,10 +5,10 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest layout signoff logic-reset lock-range clean
+.PHONY: lock test pytest layout extract signoff logic-reset lock-range clean
 
 # Prescaler calibrated and locked at 2.45 GHz, typical corner
-lock:
+lock: extract
 	signoff sim signoff/prescaler.toml lock --corner tt
 
 # Unit tests, then every configuration
@@ -22,7 +22,13 @@ pytest:
 layout:
 	$(PYTHON) layout/ring_core.py build/gds/ring_core.gds
 
-signoff: layout
+# Magic's netlist of the drawn core, with its parallel fingers and units
+# merged so that every transistor run evaluates them once
+extract: layout
+	signoff extract signoff/ring_core.toml ring_core -D merged=
+	$(PYTHON) layout/merge_parallel.py build/extracted/ring_core.spice build/extracted/ring_core.merged.spice
+
+signoff: extract
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -31,7 +37,7 @@ signoff: layout
 	@cat signoff/pending
 
 # Lock range at one code over the five corners at 400 and 200 mV
-lock-range:
+lock-range: extract
 	$(PYTHON) -m prescaler.lock_range_table build/lock_range
 
 logic-reset:

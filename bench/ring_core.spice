@@ -28,14 +28,6 @@ xring    vdd_ring 0 vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 cod
 xconv    vdd 0 out1_p out1_n out2_p out2_n out3_p out3_n clk_out cml_to_cmos
 cload    clk_out 0 20f
 
-* Drawn core's wiring, as the prescaler carries it
-cwire_1p out1_p 0 46f
-cwire_1n out1_n 0 46f
-cwire_2p out2_p 0 46f
-cwire_2n out2_n 0 46f
-cwire_3p out3_p 0 46f
-cwire_3n out3_n 0 46f
-
 * Start near the settled bias
 .include swing_reference.spice
 .ic v(xbias.vref)={vdd-swing_ref} v(xbias.xreference.switched)={vdd-swing_ref}

@@ -14,9 +14,7 @@ import klayout.db as db
 
 # MOS rows give w and l in um and n fingers; MIM rows give the unit size
 # and n units. The widths and counts follow spice/ring_core.spice. The
-# switch row is per bank unit: a bit's switch is drawn as the width of all
-# its units, in at most n fingers, so that the extracted core stays cheap
-# to simulate.
+# switch row is one bank unit's switch, drawn once in every unit cell.
 DEVICES = {
     #               model       w      l      n
     "load":        ("pfet_lvt",  6.0,   0.35,  2),
@@ -27,7 +25,7 @@ DEVICES = {
     "inject":      ("nfet",      8.0,   0.5,   2),
     "trim_n":      ("nfet",      1.0,   0.15,  1),
     "trim_p":      ("pfet",      2.0,   0.15,  2),
-    "switch":      ("nfet",      0.42,  0.15,  2),
+    "switch":      ("nfet",      0.42,  0.15,  1),
     "fixed":       ("mim",       1.0,   1.0,  22),
     "unit_0":      ("mim",       1.0,   1.0,   1),
     "unit_1":      ("mim",       1.0,   1.0,   2),
@@ -45,14 +43,6 @@ def size(name):
 
 def model(name):
     return DEVICES[name][0]
-
-
-def switch_size(name):
-    """Finger width, length and fingers of a bit's switch, from its unit count."""
-    width, length, most = size("switch")
-    total = width * size(name.replace("switch", "unit"))[2]
-    fingers = min(most, -(-total // SWITCH_FINGER))
-    return total / fingers, length, int(fingers)
 
 
 # ----------------------------------------------------------------------
@@ -324,25 +314,21 @@ def tap_strip(canvas, x0, x1, y0, kind):
     return y
 
 
-def switch_unit(canvas, drain_x, y0, width, length, double, tap_y):
-    """Switch finger, or two either side of one source, with the gate bar below.
+def switch_unit(canvas, drain_x, y0, width, length, tap_y):
+    """One switch finger with its own drain, and its gate bar below.
 
-    Every finger has a drain of its own, so a bit's drain junction grows
-    with its width. The source reaches up to the tap on li. Returns the gate
-    x and the height of the drain contacts.
+    The source reaches up to the tap on li, and the drain to a met1 pad
+    with a via1 for the row track. Returns the gate contact.
     """
     c = canvas
     drain_x, y0 = snap(drain_x), snap(y0)
     y1 = y0 + width
-    gates = [drain_x + GATE_GAP + CONTACT / 2]
-    source = gates[0] + length + INNER_STRIP / 2
-    drains = [drain_x]
-    if double:
-        gates.append(source + INNER_STRIP / 2)
-        drains.append(gates[1] + length + GATE_GAP + CONTACT / 2)
+    gate = drain_x + GATE_GAP + CONTACT / 2
+    source = gate + length + INNER_STRIP / 2
     x0 = drain_x - CONTACT / 2 - 0.06
-    x1 = drains[-1] + CONTACT / 2 + 0.06 if double else source + CONTACT / 2 + 0.06
+    x1 = source + CONTACT / 2 + 0.06
     c.box("diff", x0, y0, x1, y1)
+    c.box("nsdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
     rows = column(2 * CONTACT, CONTACT, y0 + 0.06, y1 - 0.06)
     contact_y = y1 + 0.2
 
@@ -351,25 +337,23 @@ def switch_unit(canvas, drain_x, y0, width, length, double, tap_y):
         c.centred("licon", source, y, CONTACT)
     c.box("li", source - CONTACT / 2, rows[0] - CONTACT / 2 - 0.08, source + CONTACT / 2, tap_y)
 
-    # Drains, joined on met1 above the diffusion
-    for x in drains:
-        for y in rows:
-            c.centred("licon", x, y, CONTACT)
-        c.box("li", x - CONTACT / 2, rows[0] - CONTACT / 2 - 0.09, x + CONTACT / 2, contact_y + CONTACT / 2)
-        c.centred("mcon", x, contact_y, CONTACT)
-    c.box("met1", drains[0] - 0.13, contact_y - 0.145, drains[-1] + 0.13, contact_y + 0.145)
+    # Drain up to its via
+    for y in rows:
+        c.centred("licon", drain_x, y, CONTACT)
+    c.box("li", drain_x - CONTACT / 2, rows[0] - CONTACT / 2 - 0.09, drain_x + CONTACT / 2, contact_y + CONTACT / 2)
+    c.centred("mcon", drain_x, contact_y, CONTACT)
+    c.box("met1", drain_x - 0.13, contact_y - 0.16, drain_x + 0.13, contact_y + 0.16)
+    c.centred("via1", drain_x, contact_y, 0.15)
 
     # Gate bar under the source
-    bar_right = gates[1] + length if double else source + CONTACT / 2 + 0.05
     gate_y = y0 - 0.295
-    c.box("poly", gates[0], y0 - 0.46, bar_right, y0 - 0.13)
-    for gate in gates:
-        c.box("poly", gate, y0 - 0.46, gate + length, y1 + ENDCAP)
+    c.box("poly", gate, y0 - 0.46, source + CONTACT / 2 + 0.05, y0 - 0.13)
+    c.box("poly", gate, y0 - 0.46, gate + length, y1 + ENDCAP)
     c.centred("licon", source, gate_y, CONTACT)
     c.box("li", source - 0.165, gate_y - CONTACT / 2 - 0.08, source + 0.165, gate_y + CONTACT / 2)
     c.centred("mcon", source, gate_y, CONTACT)
     c.centred("npc", source, gate_y, CONTACT + 0.2)
-    return source, gate_y, contact_y, (x0, x1)
+    return source, gate_y
 
 
 def matched_order(first, second, fingers):
@@ -401,13 +385,14 @@ def drain_nets(owners, source, drains):
 # ----------------------------------------------------------------------
 
 UNIT_ORDER = ("unit_0", "unit_1", "unit_t", "unit_2", "unit_3", "unit_4", "unit_5", "fixed")
-SWITCH_ORDER = ("switch_0", "switch_1", "switch_t", "switch_2", "switch_3", "switch_4", "switch_5")
-SWITCH_FINGER = 8.0     # widest switch finger
 COLUMNS = 8
 SPINE_COLUMN = 5        # the out spine runs on the left edge of this array column
 SPINE_W = 0.6
 STRIP_W = 0.4           # top plate strips, just wide enough for their via3
 PITCH_M1 = 0.42
+DRAIN_X = 1.35          # unit switch drain in its cell, clear of the plate via2
+TIE_X = 0.45            # vss tie from plate to row tap, clear of the code lines
+LINE_X = 0.35           # first code line from the array edge
 
 
 def suffix(name):
@@ -423,10 +408,12 @@ def code_net(name):
 
 
 class Bank:
-    """One output's bank: code buses, switches and the unit array with its dummy ring.
+    """One output's bank: code buses and the unit array with its dummy ring.
 
-    Each bit fills whole rows where it can, so that one met1 riser from its
-    switch reaches every row track of the bit.
+    Every unit cell carries its own switch under its plate, with its own
+    drain, drain stack and share of the row track, so that an open unit
+    sees the same plate wiring at every weight. Code lines come up the
+    dummy columns and run along the row under the gates.
     """
 
     def __init__(self, layout):
@@ -436,12 +423,16 @@ class Bank:
         self.width = (COLUMNS + 2) * CELL_X
         self.spine_x = SPINE_COLUMN * CELL_X
 
-        # Vertical plan: code buses, switches, tap, array
-        self.codes = sorted({code_net(name) for name in SWITCH_ORDER}, key=lambda net: (net == "trim", net))
+        # Unit switch and row tap, in cell coordinates
+        width, length, _ = size("switch")
+        self.switch_y = TRACK_Y - 0.2 - width
+        self.row_tap_y = self.switch_y + width + 0.34 + TAP / 2
+
+        # Vertical plan: code buses, tap, array
+        self.codes = sorted({code_net(name) for name in UNIT_ORDER if name != "fixed"},
+                            key=lambda net: (net == "trim", net))
         self.bus_y = {net: 0.4 + k * PITCH_M1 for k, net in enumerate(self.codes)}
-        self.switch_y = max(self.bus_y.values()) + 0.9
-        tallest = max(switch_size(name)[0] for name in SWITCH_ORDER)
-        self.tap_y = self.switch_y + tallest + 0.35
+        self.tap_y = max(self.bus_y.values()) + 0.5
         self.array_y = self.tap_y + TAP + 0.3
 
         for net, y in self.bus_y.items():
@@ -449,41 +440,45 @@ class Bank:
         self._tap()
         self._array()
         self._switches()
+        self._code_lines()
 
     def _arrange(self):
-        """Sites of the active array, bottom row first, whole rows for the large bits."""
+        """Sites of the active array, bottom row first.
+
+        The bits under a row pair up at its two ends, with fixed units
+        between, so that each reaches its code line from its own side.
+        Larger bits fill whole rows.
+        """
         counts = {name: size(name)[2] for name in UNIT_ORDER}
         if len({size(name)[:2] for name in UNIT_ORDER}) != 1:
             raise ValueError("every bank capacitor must be the same unit")
         self.unit_w, self.unit_l, _ = size("fixed")
-        rows, current, fixed_left = [], [], counts["fixed"]
-        for name in UNIT_ORDER:
-            if name == "fixed":
-                continue
-            units = counts[name]
-            if current and units > COLUMNS - len(current):
-                # Pad a part row with fixed units, so that no bit spans two part rows
-                take = min(COLUMNS - len(current), fixed_left)
-                current += ["fixed"] * take
-                fixed_left -= take
-                rows.append(current)
-                current = []
-            for _ in range(units):
-                current.append(name)
-                if len(current) == COLUMNS:
-                    rows.append(current)
-                    current = []
-        current += ["fixed"] * fixed_left
-        while len(current) > COLUMNS:
-            rows.append(current[:COLUMNS])
-            current = current[COLUMNS:]
-        if current:
+        small = [name for name in UNIT_ORDER if name != "fixed" and counts[name] < COLUMNS]
+        large = [name for name in UNIT_ORDER if name != "fixed" and counts[name] >= COLUMNS]
+        rows, fixed_left = [], counts["fixed"]
+
+        # Small bits in pairs
+        for k in range(0, len(small), 2):
+            left = [small[k]] * counts[small[k]]
+            right = [small[k + 1]] * counts[small[k + 1]] if k + 1 < len(small) else []
+            gap = COLUMNS - len(left) - len(right)
+            if gap < 0 or gap > fixed_left:
+                raise ValueError(f"{small[k]} and its partner do not share a row")
+            rows.append(left + ["fixed"] * gap + right)
+            fixed_left -= gap
+
+        # Large bits and the rest of the fixed load
+        for name in large:
+            if counts[name] % COLUMNS:
+                raise ValueError(f"{name} does not fill whole rows")
+            rows += [[name] * COLUMNS for _ in range(counts[name] // COLUMNS)]
+        while fixed_left >= COLUMNS:
+            rows.append(["fixed"] * COLUMNS)
+            fixed_left -= COLUMNS
+        if fixed_left:
             # The last part row sits in the middle, where the spine meets it
-            spare = COLUMNS - len(current)
-            current = ["filler"] * (spare // 2) + current + ["filler"] * (spare - spare // 2)
-            rows.append(current)
-        if any(len(row) != COLUMNS for row in rows):
-            raise ValueError("fixed units do not fill the part rows")
+            spare = COLUMNS - fixed_left
+            rows.append(["filler"] * (spare // 2) + ["fixed"] * fixed_left + ["filler"] * (spare - spare // 2))
         self.sites = rows
         self.rows = len(rows)
 
@@ -506,7 +501,10 @@ class Bank:
                     start = col
         return found
 
-    # Substrate tap between the switches and the array
+    def row_y(self, row):
+        return self.array_y + row * CELL_Y
+
+    # Substrate tap below the array
     def _tap(self):
         c, y0 = self.canvas, self.tap_y
         y = y0 + TAP / 2
@@ -521,7 +519,7 @@ class Bank:
     def _array(self):
         c = self.canvas
         for row in range(self.rows + 2):
-            y = self.array_y + row * CELL_Y
+            y = self.row_y(row)
             for col in range(COLUMNS + 2):
                 x = col * CELL_X
                 name = self.site(row, col)
@@ -536,14 +534,29 @@ class Bank:
                     # Top plate tied to the bottom plate, which is on vss
                     c.box("via3", mid_x - 0.1, cy - 0.34, mid_x + 0.1, cy - 0.14)
                     c.box("met4", mid_x - 0.165, cy - 0.405, mid_x + 0.165, mid_y + 0.165)
+                if unit_net(name) == "vss":
+                    # Plate down to the row tap
+                    tie = x + (CELL_X - TIE_X if col == COLUMNS + 1 else TIE_X)
+                    low, high = sorted((tie, x + VIA2_X + 0.1))
+                    c.box("met2", low - 0.185, y + TRACK_Y - TRACK_W / 2, high + 0.185, y + TRACK_Y + TRACK_W / 2)
+                    c.centred("via1", tie, y + TRACK_Y, 0.15)
+                    c.centred("mcon", tie, y + self.row_tap_y, CONTACT)
+                    c.box("met1", tie - 0.13, y + TRACK_Y - 0.16, tie + 0.13, y + self.row_tap_y + 0.145)
 
-            # Row track, one segment a net
+            # Row track of each bit, from its first plate via to its last drain
             track = y + TRACK_Y
-            start = 0
-            for col in range(1, COLUMNS + 3):
-                if col == COLUMNS + 2 or unit_net(self.site(row, col)) != unit_net(self.site(row, start)):
-                    c.box("met2", start * CELL_X + 0.1, track - TRACK_W / 2, col * CELL_X - 0.1, track + TRACK_W / 2)
-                    start = col
+            for found, first, last, net in self.segments():
+                if found == row:
+                    c.box("met2", first * CELL_X + VIA2_X - 0.085, track - TRACK_W / 2,
+                          last * CELL_X + DRAIN_X + 0.16, track + TRACK_W / 2)
+
+            # Row tap for the unit switches
+            tap = y + self.row_tap_y
+            c.box("tap", 0, tap - TAP / 2, self.width, tap + TAP / 2)
+            c.box("psdm", -IMPLANT, tap - TAP / 2 - IMPLANT, self.width + IMPLANT, tap + TAP / 2 + IMPLANT)
+            for x in column(2 * CONTACT, CONTACT, 0.2, self.width - 0.2):
+                c.centred("licon", x, tap, CONTACT)
+            c.box("li", 0, tap - CONTACT / 2, self.width, tap + CONTACT / 2)
 
             # Top plate strip across the active units
             active = [col for col in range(COLUMNS + 2) if self.site(row, col) not in ("dummy", "filler")]
@@ -553,12 +566,12 @@ class Bank:
                       (active[-1] + 1) * CELL_X - 0.3, mid + STRIP_W / 2)
 
         # Spine joining the strips, down to the cell edge
-        top = self.array_y + self.rows * CELL_Y + CAPM_Y + self.unit_l / 2 + STRIP_W / 2
+        top = self.row_y(self.rows) + CAPM_Y + self.unit_l / 2 + STRIP_W / 2
         c.box("met4", self.spine_x - SPINE_W / 2, 0, self.spine_x + SPINE_W / 2, top)
 
         # Ring of vss on met2 through the dummy columns, down to the tap
         bottom = self.array_y + TRACK_Y - TRACK_W / 2
-        top = self.array_y + (self.rows + 1) * CELL_Y + TRACK_Y + TRACK_W / 2
+        top = self.row_y(self.rows + 1) + TRACK_Y + TRACK_W / 2
         c.box("met2", 0.3, bottom, 0.6, top)
         c.box("met2", self.width - 0.6, bottom, self.width - 0.3, top)
         x, track = self.width - 0.45, self.array_y + TRACK_Y
@@ -566,43 +579,72 @@ class Bank:
         c.centred("mcon", x, self.tap_centre, CONTACT)
         c.box("met1", self.width - 0.6, self.tap_centre - 0.145, self.width, track + 0.16)
 
-    # One switch a bit, under its riser
+    # One switch a unit, under its plate
     def _switches(self):
         c = self.canvas
-        segments = self.segments()
-        ranges = {}
-        for row, first, last, net in segments:
-            low, high = first * CELL_X + 0.26, (last + 1) * CELL_X - 0.26
-            old = ranges.get(net, (low, high))
-            ranges[net] = (max(low, old[0]), min(high, old[1]))
-        edge = first = 0.3
-        names = sorted(SWITCH_ORDER, key=lambda name: ranges[unit_net(name.replace("switch", "unit"))][1])
-        for name in names:
-            net = unit_net(name.replace("switch", "unit"))
-            low, high = ranges[net]
-            finger, length, fingers = switch_size(name)
-            if fingers > 2:
-                raise ValueError(f"{name} has more than two fingers")
-            x = snap(max(low, edge + 0.27 + CONTACT / 2 + 0.06) + 0.0025)
-            if x > high:
-                raise ValueError(f"no room under the rows of {net} for its switch")
-            gate_x, gate_y, contact_y, (x0, x1) = switch_unit(
-                c, x, self.switch_y, finger, length, fingers == 2, self.tap_centre)
-            edge = x1
+        width, length, _ = size("switch")
+        self.gates = {}
+        for row in range(1, self.rows + 1):
+            y = self.row_y(row)
+            for col in range(1, COLUMNS + 1):
+                net = unit_net(self.site(row, col))
+                if net == "vss":
+                    continue
+                gate = switch_unit(c, col * CELL_X + DRAIN_X, y + self.switch_y, width, length,
+                                   y + self.row_tap_y)
+                self.gates.setdefault((net, row), []).append(gate)
 
-            # Gate stub down to its code bus
-            bus = self.bus_y[code_net(name)]
-            c.box("met1", gate_x - 0.13, bus - 0.16, gate_x + 0.13, gate_y + 0.145)
-            c.centred("via1", gate_x, bus, 0.15)
+        # Links between the row tracks of a bit
+        rows = {}
+        for row, first, _, net in self.segments():
+            rows.setdefault(net, []).append((row, first))
+        for net, found in rows.items():
+            for (row, first), (above, _) in zip(found, found[1:]):
+                if above != row + 1:
+                    raise ValueError(f"the rows of {net} are not side by side")
+                x = first * CELL_X + DRAIN_X
+                c.box("met2", x - 0.14, self.row_y(row) + TRACK_Y, x + 0.14, self.row_y(above) + TRACK_Y)
 
-            # Riser up through every row of the bit
-            tracks = [self.array_y + row * CELL_Y + TRACK_Y for row, _, _, other in segments if other == net]
-            for y in tracks:
-                c.centred("via1", x, y, 0.15)
-            c.box("met1", x - 0.13, contact_y - 0.145, x + 0.13, max(tracks) + 0.16)
-            first = min(first, x0) if first != 0.3 else x0
-        tallest = max(switch_size(name)[0] for name in SWITCH_ORDER)
-        c.box("nsdm", first - IMPLANT, self.switch_y - IMPLANT, edge + IMPLANT, self.switch_y + tallest + IMPLANT)
+    # Code lines up the dummy columns and along the gates
+    def _code_lines(self):
+        c = self.canvas
+        sides = {"left": [], "right": []}
+        for name in UNIT_ORDER:
+            if name == "fixed":
+                continue
+            net = unit_net(name)
+            found = [(first, last) for _, first, last, other in self.segments() if other == net]
+            if any(first != 1 for first, _ in found):
+                side = "right"
+            elif any(last != COLUMNS for _, last in found):
+                side = "left"
+            else:
+                side = "left" if len(sides["left"]) <= len(sides["right"]) else "right"
+            sides[side].append(name)
+
+        for side, names in sides.items():
+            names.sort(key=lambda name: max(row for net, row in self.gates if net == unit_net(name)))
+            reached = 0
+            for k, name in enumerate(names):
+                net, code = unit_net(name), code_net(name)
+                offset = LINE_X + k * PITCH_M1
+                x = CELL_X - offset if side == "left" else (COLUMNS + 1) * CELL_X + offset
+                if x - 0.13 < TIE_X + 0.27 or x + 0.13 > self.width - TIE_X - 0.27:
+                    raise ValueError(f"no room for the {code} line on the {side}")
+                rows = sorted(row for other, row in self.gates if other == net)
+                if rows[0] <= reached:
+                    raise ValueError(f"the {code} line would cross another")
+                reached = rows[-1]
+                top = 0
+                for row in rows:
+                    gates = self.gates[(net, row)]
+                    y = gates[0][1]
+                    ends = [gate for gate, _ in gates] + [x]
+                    c.box("met1", min(ends) - 0.145, y - 0.13, max(ends) + 0.145, y + 0.13)
+                    top = max(top, y)
+                bus = self.bus_y[code]
+                c.box("met1", x - 0.13, bus - 0.16, x + 0.13, top + 0.13)
+                c.centred("via1", x, bus, 0.15)
 
 
 # ----------------------------------------------------------------------
@@ -613,7 +655,7 @@ LINK_X = 2.0            # met3 links from the pair to the loads and tails
 CROSS_X = 0.4           # cross pair gate bars to the output buses
 MAIN_X = 1.2            # met4 lines: outputs at -MAIN_X, inputs at +MAIN_X
 GATE_STUB_X = -4.5
-WIRE = 0.4
+WIRE = 0.34           # met3 and met4 signal wires, just wide enough for via3
 
 
 class Stage:

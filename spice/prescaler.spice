@@ -17,18 +17,6 @@ xexchange  vdd vss buf_a buf_b buf_c inj_en vbn gate_1 gate_2 gate_3 phase_excha
 xring      vdd vss vbn vbp gate_1 gate_2 gate_3 code_0 code_1 code_2 code_3 code_4 code_5
 +          inj_en out1_p out1_n out2_p out2_n out3_p out3_n ring_core
 
-* Ring wiring estimate
-* The prescaler simulates the ring_core schematic, which carries no wiring
-* of its own because the core is drawn. The extracted core has about
-* 40 fF a output to fixed nets and 13 fF to its own bank plates, so the
-* fixed part and the wire to the converter sit here.
-cwire_1p   out1_p vss 46f
-cwire_1n   out1_n vss 46f
-cwire_2p   out2_p vss 46f
-cwire_2n   out2_n vss 46f
-cwire_3p   out3_p vss 46f
-cwire_3n   out3_n vss 46f
-
 * Bias
 xbias      vdd vss ibias ref vbn vbp replica_bias
 

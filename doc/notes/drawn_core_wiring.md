@@ -26,8 +26,47 @@ see about the same load. The extracted core then spans 1.45 at ss_hot,
 1.46 at ss_cold, 1.58 at tt, 1.69 at ss_hot_hicap and 1.74 at ff_cold,
 with steps of 2.0 to 2.5%.
 
-Still open. The bits need equal plate wiring a unit, which the schematic
-already assumes with one switch a unit. The layout draws one wide switch
-for each bit and a riser whose length does not scale with the bit, so
-the small bits stay light. The span at the two cap-low ss corners misses
-in the schematic as well (doc/notes/bank_step_span_corner_spread.md).
+Fix, second part. Every unit cell now carries its own switch under its
+plate, one finger of 0.42 by 0.15 um with a drain of its own, as the
+schematic has it. The drain rises on li and met1 to the row track, and
+the track of a bit runs only from its first plate via to its last drain.
+Rows of a bit are joined by one short met2 link a row, and each row has
+its own substrate tap. Code lines come up the dummy columns and run along
+the row under the gates, so no bit carries a riser past other rows. The
+small bits pair up at the two ends of the bottom rows for that reason.
+Fixed and dummy plates tie down to the row tap locally instead of
+through long vss tracks, which took the track ends away from the bits.
+The stage-to-stage met3 tracks and the met4 output lines are 0.34 um
+wide, the least that holds their via3.
+
+In the extracted layout the net capacitance a unit of the bit nodes is
+now 0.82, 0.78, 0.81, 0.81, 0.71 and 0.66 fF for bits 0 to 5 (0.81 for
+the trim), against 2.06, 1.41, 1.13, 0.91, 0.69 and 0.59 fF before.
+Leaving out the part to the top plate, which switches with the unit, it
+is 0.67 fF for bit 0, 0.62 fF for bits 1 to 3, 0.52 fF for bit 4 and
+0.47 fF for bit 5. Every switch drain is 0.13 um2 with 1.46 um of edge.
+Each output carries 48.6 to 49.7 fF of wiring (49.2 to 50.2 fF before),
+of which 16.1 to 17.8 fF goes to the supplies.
+
+    signoff extract signoff/ring_core.toml
+
+The extracted core now steps at most 1.28% at tt, 1.16% at ss_hot,
+1.11% at ss_cold, 1.38% at ss_hot_hicap and 1.47% at ff_cold, always
+from code 15 to 16. The fitted weights at tt are 1, 2.07, 4.26, 8.61,
+17.46 and 34.74. The span is 1.42 at ss_hot, 1.43 at ss_cold, 1.56 at
+tt, 1.66 at ss_hot_hicap and 1.71 at ff_cold. DRC and LVS are clean and
+the planted open bit 5 unit is caught by LVS.
+
+    signoff run signoff/ring_core.toml
+
+Still open. Most of what remains between the bits is sidewall coupling
+between neighbouring plates and tracks of different nets, about 0.1 fF
+for each side a unit shares with another net. A unit of bit 5 has less
+than one such side on average and the unit of bit 0 has four, so bit 0
+is still 8% light against bit 5 and bit 1 is 5% light. The span fell by
+about 0.025 at every corner, because each unit of the large bits now
+carries a whole drain where the wide switches shared one between two
+fingers. The extracted core has 466 transistors instead of 124, and one
+corner of the core bench alone takes about five minutes instead of two. The
+span at the two cap-low ss corners misses in the schematic as well
+(doc/notes/bank_step_span_corner_spread.md).
