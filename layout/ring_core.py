@@ -445,40 +445,56 @@ class Bank:
     def _arrange(self):
         """Sites of the active array, bottom row first.
 
-        The bits under a row pair up at its two ends, with fixed units
-        between, so that each reaches its code line from its own side.
-        Larger bits fill whole rows.
+        The fixed load fills the bottom rows, with the trim at the left
+        end of its part row. Above it, each small bit takes the left end
+        of a row between rows of the largest bit, which fills the rest of
+        those rows. The other whole-row bits close the array, largest
+        first.
+
+        A small unit then has the dummy column on one side and other bits
+        on the rest. Coupling between the plates of two bits leaves the
+        fitted weights alone, while coupling to vss makes a unit light.
         """
         counts = {name: size(name)[2] for name in UNIT_ORDER}
         if len({size(name)[:2] for name in UNIT_ORDER}) != 1:
             raise ValueError("every bank capacitor must be the same unit")
         self.unit_w, self.unit_l, _ = size("fixed")
-        small = [name for name in UNIT_ORDER if name != "fixed" and counts[name] < COLUMNS]
-        large = [name for name in UNIT_ORDER if name != "fixed" and counts[name] >= COLUMNS]
-        rows, fixed_left = [], counts["fixed"]
+        bits = sorted((name for name in UNIT_ORDER if name not in ("fixed", "unit_t")),
+                      key=lambda name: counts[name])
+        largest = bits[-1]
+        small = [name for name in bits if counts[name] < COLUMNS]
+        whole = [name for name in bits[:-1] if counts[name] >= COLUMNS]
+        rows = []
 
-        # Small bits in pairs
-        for k in range(0, len(small), 2):
-            left = [small[k]] * counts[small[k]]
-            right = [small[k + 1]] * counts[small[k + 1]] if k + 1 < len(small) else []
-            gap = COLUMNS - len(left) - len(right)
-            if gap < 0 or gap > fixed_left:
-                raise ValueError(f"{small[k]} and its partner do not share a row")
-            rows.append(left + ["fixed"] * gap + right)
-            fixed_left -= gap
-
-        # Large bits and the rest of the fixed load
-        for name in large:
-            if counts[name] % COLUMNS:
-                raise ValueError(f"{name} does not fill whole rows")
-            rows += [[name] * COLUMNS for _ in range(counts[name] // COLUMNS)]
+        # Fixed load and trim
+        fixed_left = counts["fixed"]
         while fixed_left >= COLUMNS:
             rows.append(["fixed"] * COLUMNS)
             fixed_left -= COLUMNS
-        if fixed_left:
-            # The last part row sits in the middle, where the spine meets it
-            spare = COLUMNS - fixed_left
-            rows.append(["filler"] * (spare // 2) + ["fixed"] * fixed_left + ["filler"] * (spare - spare // 2))
+        if fixed_left + counts["unit_t"] != COLUMNS:
+            raise ValueError("the trim and the rest of the fixed load do not fill a row")
+        rows.append(["unit_t"] * counts["unit_t"] + ["fixed"] * fixed_left)
+
+        # Small bits between rows of the largest
+        largest_left = counts[largest] - COLUMNS
+        rows.append([largest] * COLUMNS)
+        for name in small:
+            beside = COLUMNS - counts[name]
+            rows.append([name] * counts[name] + [largest] * beside)
+            largest_left -= beside
+        if largest_left < 0:
+            raise ValueError(f"{largest} is too small to flank every small bit")
+        while largest_left >= COLUMNS:
+            rows.append([largest] * COLUMNS)
+            largest_left -= COLUMNS
+        if largest_left:
+            rows.append(["filler"] * (COLUMNS - largest_left) + [largest] * largest_left)
+
+        # Other whole-row bits, largest first
+        for name in reversed(whole):
+            if counts[name] % COLUMNS:
+                raise ValueError(f"{name} does not fill whole rows")
+            rows += [[name] * COLUMNS for _ in range(counts[name] // COLUMNS)]
         self.sites = rows
         self.rows = len(rows)
 
@@ -594,15 +610,18 @@ class Bank:
                                    y + self.row_tap_y)
                 self.gates.setdefault((net, row), []).append(gate)
 
-        # Links between the row tracks of a bit
+        # Links between the row tracks of a bit, in a column both rows share
         rows = {}
-        for row, first, _, net in self.segments():
-            rows.setdefault(net, []).append((row, first))
+        for row, first, last, net in self.segments():
+            rows.setdefault(net, []).append((row, first, last))
         for net, found in rows.items():
-            for (row, first), (above, _) in zip(found, found[1:]):
+            for (row, first, last), (above, first_above, last_above) in zip(found, found[1:]):
                 if above != row + 1:
                     raise ValueError(f"the rows of {net} are not side by side")
-                x = first * CELL_X + DRAIN_X
+                col = max(first, first_above)
+                if col > min(last, last_above):
+                    raise ValueError(f"the rows {row} and {above} of {net} share no column")
+                x = col * CELL_X + DRAIN_X
                 c.box("met2", x - 0.14, self.row_y(row) + TRACK_Y, x + 0.14, self.row_y(above) + TRACK_Y)
 
     # Code lines up the dummy columns and along the gates

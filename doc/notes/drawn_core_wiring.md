@@ -59,14 +59,46 @@ the planted open bit 5 unit is caught by LVS.
 
     signoff run signoff/ring_core.toml
 
-Still open. Most of what remains between the bits is sidewall coupling
-between neighbouring plates and tracks of different nets, about 0.1 fF
-for each side a unit shares with another net. A unit of bit 5 has less
-than one such side on average and the unit of bit 0 has four, so bit 0
-is still 8% light against bit 5 and bit 1 is 5% light. The span fell by
-about 0.025 at every corner, because each unit of the large bits now
-carries a whole drain where the wide switches shared one between two
-fingers. The extracted core has 466 transistors instead of 124, and one
-corner of the core bench alone takes about five minutes instead of two. The
-span at the two cap-low ss corners misses in the schematic as well
-(doc/notes/bank_step_span_corner_spread.md).
+Fix, third part. Most of what remained between the bits was sidewall
+coupling between neighbouring plates and tracks of different nets, about
+0.1 fF for each side a unit shares with another net. Only the part that
+goes to vss, the code lines and the trim makes a unit light. Coupling to
+the plate of another bit adds to the frequency step at some codes what it
+takes at others, and leaves the fitted weights alone. With the small bits
+at the ends of the bottom rows, a unit of bit 0 had vss on all four
+sides. The fixed load and the trim now fill the bottom three rows. Above
+them bits 0, 1 and 2 each take the left end of a row between rows of
+bit 5, which fills the rest, and bits 4 and 3 fill the top three rows. A
+small unit then has the dummy column on one side and other bits on the
+rest. The rows of bit 5 link in a column that both rows share.
+
+In the extracted layout the capacitance a unit from the bit node to vss,
+the code lines and the trim is 0.40 fF for bits 0 to 2, 0.48 fF for
+bit 3, which faces the top dummy row, 0.41 fF for bit 4 and 0.44 fF for
+bit 5, against 0.67, 0.53, 0.46, 0.46, 0.41 and 0.44 fF before. The
+coupling a unit to the other bits rose to 0.25, 0.23 and 0.21 fF for
+bits 0 to 2, so that with it counted a small unit still carries about
+0.1 fF more than a large one. That part does not move the weights.
+
+    signoff extract signoff/ring_core.toml
+
+The extracted core now steps at most 1.17% at ff_cold, from code 3 to 4,
+1.08% at ss_hot_hicap and 0.95% at tt, both from code 15 to 16, and
+0.81% at ss_hot and ss_cold, against 1.47, 1.38, 1.28, 1.16 and 1.11%
+before. The fitted weights at tt are 1, 2.03, 4.07, 7.98, 16.40 and
+32.71. The span is 1.425 at ss_hot, 1.434 at ss_cold, 1.557 at tt,
+1.660 at ss_hot_hicap and 1.714 at ff_cold, no lower than before at any
+corner. Each corner was one run of the core bench.
+
+    signoff sim signoff/ring_core.toml core --corner ff_cold
+
+DRC in KLayout and Magic and LVS are clean, and the planted open bit 5
+unit is still caught by LVS. The spec stays open on core_bank_span.
+
+    signoff run signoff/ring_core.toml
+
+Still open. Each unit of the large bits carries a whole drain where the
+wide switches shared one between two fingers, which took about 0.025
+off the span at every corner. The extracted core has 466 transistors
+instead of 124. The span at the two cap-low ss corners misses in the
+schematic as well (doc/notes/bank_step_span_corner_spread.md).
