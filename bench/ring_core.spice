@@ -46,13 +46,13 @@ while index < 3
   let present = codes[index]
   alterparam code = $&present
   reset
-  tran 5p 40n 0 10p
+  tran 5p 50n 0 10p
   meas tran first when v(out3_p)=v(out3_n) rise=8
   meas tran last  when v(out3_p)=v(out3_n) rise=18
-  meas tran high  max v(out3_p) from=25n to=40n
-  meas tran low   min v(out3_p) from=25n to=40n
-  meas tran idd   avg vring#branch from=25n to=40n
-  meas tran bias  avg v(vbp) from=25n to=40n
+  meas tran high  max v(out3_p) from=35n to=50n
+  meas tran low   min v(out3_p) from=35n to=50n
+  meas tran idd   avg vring#branch from=35n to=50n
+  meas tran bias  avg v(vbp) from=35n to=50n
   if last > first
     let f0 = 10/(last-first)/1e6
     let swing = (high-low)*1e3

@@ -280,11 +280,14 @@ running the drawn core, the temperature rows and the pull run.
        Its small bits are light, because their plate wiring a unit is up
        to 3.5 times that of bit 5, and its steps reach 2.0 to 2.5%.
      - Serious
-     - The fixed load is 22 units, and the prescaler carries the core's
-       wiring at its top level while it simulates the schematic
-       (doc/notes/drawn_core_wiring.md). Equal plate wiring a unit is
-       not drawn yet. Not closed.
-     - core_bank_span in signoff/ring_core.toml.
+     - The fixed load is 22 units, and every unit now has a switch of
+       its own under its plate, so the plate wiring a unit is 0.47 to
+       0.67 fF for every bit and the extracted steps are 1.1 to 1.5%
+       (doc/notes/drawn_core_wiring.md). Every prescaler row simulates
+       the extracted core. The span still misses at the slow corners
+       and bit 0 is still about 8% light. Not closed.
+     - core_bank_span in signoff/ring_core.toml; bank_step and
+       bank_span.
    * - 29
      - At ss the ring runs 23% faster at -40 C than at 105 C with the
        swing held, so a code found at one extreme does not lock at the
@@ -301,3 +304,15 @@ running the drawn core, the temperature rows and the pull run.
      - None yet (doc/notes/sweep_inside_bias_transient.md). Finding 9's
        pull was not seen in any sample.
      - lock_mismatch; runs/calibration_pull_mismatch.md.
+   * - 31
+     - Magic writes every finger, switch and MIM unit of the drawn core
+       as a device, so the extracted core held 486 transistors and 780
+       MIM units, each with two inner nodes, and a lock run would have
+       cost about half as much again.
+     - Moderate
+     - layout/merge_parallel.py merges exact parallel devices into one
+       with m and the kit's mismatch count set, and both configurations
+       simulate that netlist through their extracted key
+       (doc/notes/extracted_core_device_count.md).
+     - tests/test_merge_parallel.py; the pex check of both
+       configurations.

@@ -39,8 +39,32 @@ BIAS_CYCLES = 120
 BIAS_WINDOW = 10 / REFERENCE_HZ
 
 
-def settle_bias(env, files=(), name="bias"):
-    """Every node of replica_bias at the end of a run of it alone.
+def bias_only_top(text):
+    """The prescaler's top level with every block but the bias unpowered.
+
+    ngspice draws a mismatch sample's device values in an order set by
+    the whole netlist, so replica_bias simulated alone is another sample
+    of its devices than the prescaler holds. This top level keeps every
+    instance of the prescaler, so the draws agree, and ties the supply of
+    every block but replica_bias to vss.
+    """
+    lines = text.splitlines()
+    bias = [i for i, line in enumerate(lines) if line.split()[-1:] == ["replica_bias"]]
+    if len(bias) != 1:
+        raise MeasureError(f"the top level has {len(bias)} replica_bias instances, 1 expected")
+    out = []
+    for i, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and i != bias[0]:
+            if len(tokens) < 3 or tokens[1] != "vdd" or tokens[2] != "vss":
+                raise MeasureError(f"instance {tokens[0]} does not start with vdd vss")
+            line = " ".join([tokens[0], "vss", *tokens[2:]])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def settle_bias(env, files=(), name="bias", top=None):
+    """Every node of replica_bias at the end of a run of it with the ring off.
 
     The switched reference has no DC operating point and settles with a
     time constant near 100 ns, so every transient starts from the state
@@ -49,35 +73,61 @@ def settle_bias(env, files=(), name="bias"):
     left. Mean values alone leave a sawtooth offset that takes about
     400 ns to fade. The two last windows of ten reference cycles must
     agree, or the run fails.
+
+    With top, the bias runs inside that top level (bias_only_top) and the
+    bench's own sources, so that a mismatch sample holds the same bias
+    devices as the prescaler decks. Without it, replica_bias runs alone.
     """
     vdd = env["vdd"]
     stop = BIAS_CYCLES / REFERENCE_HZ
     start = stop - 2 * BIAS_WINDOW - 1e-9
+    if top is None:
+        prefix = ""
+        circuit = [
+            spice.include_lines(env, *files, "bench/supply.spice"),
+            "xbias    vdd 0 ibias ref vbn vbp replica_bias",
+        ]
+    else:
+        prefix = "xdut."
+        path = env["workdir"] / "bias_top.spice"
+        path.write_text(bias_only_top((spice.ROOT / top).read_text()))
+        circuit = [
+            spice.include_lines(env),
+            f".include {path}",
+            ".param fin=1e9 amp=0",
+            f".include {spice.ROOT / 'bench/supply.spice'}",
+            f".include {spice.ROOT / 'bench/drive.spice'}",
+            code_sources(vdd, [(0.0, 0)]),
+            level_source("inj_en", "inj_en", vdd, [(0.0, 0)]),
+        ]
+    bias = f"{prefix}xbias"
     text = "\n".join([
         "* Bias settling",
-        spice.include_lines(env, *files, "bench/supply.spice"),
-        "xbias    vdd 0 ibias ref vbn vbp replica_bias",
+        *circuit,
         f".include {spice.ROOT / 'bench/swing_reference.spice'}",
-        f".ic v(xbias.vref)={{{vdd}-swing_ref}} v(xbias.xreference.switched)={{{vdd}-swing_ref}}",
-        f".ic v(xbias.xreference.alive)={vdd}",
+        f".ic v({bias}.vref)={{{vdd}-swing_ref}} v({bias}.xreference.switched)={{{vdd}-swing_ref}}",
+        f".ic v({bias}.xreference.alive)={vdd}",
         *spice.transient(["all"], "100p", stop, "200p", "bias.txt", start=start),
     ])
     spice.run(text, env["workdir"], name)
     path = env["workdir"] / "bias.txt"
     names = path.read_text().split("\n", 1)[0].split()
-    nodes = [n for n in names if n in ("vbn", "vbp") or n.startswith("xbias.") and "#" not in n]
-    missing = [node for node in BIAS_NODES if node not in nodes]
+    columns = {name[len(prefix):]: name for name in names
+               if name.startswith(prefix) and "#" not in name
+               and (name[len(prefix):] in ("vbn", "vbp") or name.startswith(f"{bias}."))}
+    missing = [node for node in BIAS_NODES if node not in columns]
     if missing:
         raise MeasureError(f"{path} has no column for {', '.join(missing)}")
-    wave = spice.read_table(path, ["time", *nodes])
+    wave = spice.read_table(path, ["time", *columns.values()])
     for node in BIAS_NODES:
-        late = measure.mean(wave["time"], wave[node], stop - BIAS_WINDOW, stop)
-        early = measure.mean(wave["time"], wave[node], stop - 2 * BIAS_WINDOW, stop - BIAS_WINDOW)
+        column = wave[columns[node]]
+        late = measure.mean(wave["time"], column, stop - BIAS_WINDOW, stop)
+        early = measure.mean(wave["time"], column, stop - 2 * BIAS_WINDOW, stop - BIAS_WINDOW)
         if abs(late - early) > 1e-3:
             raise MeasureError(
                 f"bias node {node} still moves by {1e3 * (late - early):.1f} mV "
                 f"at {stop * 1e6:.2f} us")
-    return {node: float(wave[node][-1]) for node in nodes}
+    return {node: float(wave[column][-1]) for node, column in columns.items()}
 
 
 def whole_cycle(time):
@@ -146,7 +196,7 @@ def code_sources(vdd, schedule):
 def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice"):
     vdd = env["vdd"]
     if "bias" not in env:
-        env["bias"] = settle_bias(env)
+        env["bias"] = settle_bias(env, top="spice/prescaler.spice")
     lines = [
         f"* {title}",
         spice.include_lines(env, "spice/prescaler.spice"),

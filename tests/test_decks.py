@@ -128,3 +128,40 @@ def test_running_bias_bad_input_fails(tmp_path):
         decks.running_bias({"workdir": tmp_path, "bias": {"vbn": 0.0}}, 9 * CYCLE)
     with pytest.raises(MeasureError):
         decks.running_bias({"workdir": tmp_path / "none", "bias": {"vbn": 0.0}}, 3 * CYCLE)
+
+
+# ----------------------------------------------------------------------
+# Bias settled inside the prescaler's own top level
+# ----------------------------------------------------------------------
+
+TOP = """.subckt prescaler vdd vss in ibias ref out
+xbuffer    vdd vss vbn in buf input_buffer
+xring      vdd vss vbn vbp buf
++          out ring_core
+xbias      vdd vss ibias ref vbn vbp replica_bias
+.ends prescaler
+"""
+
+
+def test_bias_only_top_unpowers_every_other_block():
+    lines = decks.bias_only_top(TOP).splitlines()
+    assert lines[1].split()[:3] == ["xbuffer", "vss", "vss"]
+    assert lines[2].split()[:3] == ["xring", "vss", "vss"]
+    assert lines[3] == "+          out ring_core"
+    assert lines[4].split()[:3] == ["xbias", "vdd", "vss"]
+    assert lines[0] == TOP.splitlines()[0]
+
+
+def test_bias_only_top_keeps_instance_order_and_count():
+    names = [line.split()[0] for line in decks.bias_only_top(TOP).splitlines()]
+    assert names == [line.split()[0] for line in TOP.splitlines()]
+
+
+@pytest.mark.parametrize("text, message", [
+    (TOP.replace("replica_bias", "other_bias"), "0 replica_bias"),
+    (TOP.replace("xring      vdd vss", "xring      vss vdd"), "does not start with vdd vss"),
+    (TOP + "xbias2 vdd vss ibias ref vbn vbp replica_bias\n", "2 replica_bias"),
+])
+def test_bias_only_top_bad_input_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        decks.bias_only_top(text)

@@ -32,3 +32,42 @@ signoff/pending under crossed_corners:
   locked corner ss_cold.
 - The converter draws 1.06 and 1.32 mA at the fast corners, over the
   plan's 0.9 mA (no row bears on it off tt).
+
+## Second run, extracted core
+
+The same benches ran again on commit 848b765 with the prescaler's
+extracted core (one switch a unit, 22 fixed units, parallel devices
+merged), after runs/crossed/crossed.toml gained the core's layout and
+extracted keys:
+
+    signoff sim runs/crossed/crossed.toml buffer exchange ring bias converter --corner ss_cold_hicap,ff_hot_lowv,ff_cold_lowcap,ss_cold_highv,sf_cold,fs_hot -j 2
+
+The ring bench then stopped short of 18 cycles at code 63 at ff_hot_lowv
+and sf_cold, where the ring starts slowly, so its transient became 50 ns
+with the window at 35 to 50 ns, and those two corners ran again with
+
+    signoff sim runs/crossed/crossed.toml ring --corner ff_hot_lowv,sf_cold -j 2
+
+The table below gives the new figures. The buffer, exchange, bias and
+converter figures are those of the first run to within 0.1%, because
+those blocks did not change.
+
+| Corner | Gate drive at 400 / 200 mV (mV) | Ring f0 code 0 / 21 / 63 (MHz) | Ring swing (mV) | Held swing (mV) | Duty (%) | Converter (mA) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap high | 99.0 / 96.0 | 775 / 628 / 457 | 146 | 377 | 50.9 | 0.13 |
+| ff, 1.62 V, 105 C, res and cap low | 89.6 / 90.0 | 648 / 562 / 448 | 179 | 445 | 49.3 | 0.68 |
+| ff, 1.98 V, -40 C, res and cap low | 109.0 / 110.1 | 819 / 705 / 557 | 165 | 455 | 50.8 | 1.06 |
+| ss, 1.98 V, -40 C, res and cap low | 109.1 / 109.7 | 878 / 762 / 608 | 170 | 453 | 51.0 | 0.39 |
+| sf, 1.62 V, -40 C, res and cap high | 98.4 / 99.3 | 670 / 534 / 380 | 154 | 414 | 50.7 | 0.15 |
+| fs, 1.98 V, 105 C, res and cap low | 109.8 / 110.3 | 724 / 634 / 512 | 185 | 451 | 49.0 | 1.32 |
+
+With the heavier extracted core the bank now reaches 587.5 MHz (fin/4 at
+2.35 GHz) at ff, 1.98 V, -40 C and 637.5 MHz (fin/4 at 2.55 GHz) at
+every crossed corner, the nearest being ff, 1.62 V, 105 C with 648 MHz
+at code 0. What still misses, and stays listed under crossed_corners:
+
+- ss, 1.98 V, -40 C, cap low: code 63 runs at 608 MHz, so the bank does
+  not reach 587.5 MHz.
+- sf, 1.62 V, -40 C: the replica holds 414 mV against a 349 mV
+  reference, as in the first run.
+- The converter draws 1.06 and 1.32 mA at the fast corners at 1.98 V.
