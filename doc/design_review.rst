@@ -301,8 +301,11 @@ running the drawn core, the temperature rows and the pull run.
        up to 5.7% from where the fit puts it (mismatch sample 9, which
        does not lock).
      - Serious
-     - None yet (doc/notes/sweep_inside_bias_transient.md). Finding 9's
-       pull was not seen in any sample.
+     - The cause was the bias run, which drew another mismatch sample
+       of the bias devices than the prescaler decks (finding 32). At a
+       nominal corner the 100 ns lead-in covers the ring's start
+       (doc/notes/sweep_inside_bias_transient.md). Finding 9's pull was
+       not seen in any sample.
      - lock_mismatch; runs/calibration_pull_mismatch.md.
    * - 31
      - Magic writes every finger, switch and MIM unit of the drawn core
@@ -316,3 +319,35 @@ running the drawn core, the temperature rows and the pull run.
        (doc/notes/extracted_core_device_count.md).
      - tests/test_merge_parallel.py; the pex check of both
        configurations.
+   * - 32
+     - A mismatch sample's bias run held other values of the bias
+       devices than the prescaler decks, because ngspice draws them in
+       an order set by the whole netlist. Sample 9 was swept while vref
+       moved by 120 mV and did not lock.
+     - Serious
+     - A mismatch sample's bias runs inside the prescaler's own top
+       level with every other block unpowered, so the draws agree
+       (doc/notes/bias_settle_mismatch_draws.md). Sample 9 locks at
+       4.27 deg when run by hand.
+     - lock_mismatch; tests/test_decks.py for the top level.
+   * - 33
+     - On the extracted core the stability deck stopped at ss_cold with
+       "timestep too small" at 6.2 ns.
+     - Minor
+     - The deck's transient takes the tolerances of the other transient
+       decks. ss_cold then gave 75.8 deg and tt 79.8 deg as before
+       (`signoff sim signoff/prescaler.toml stability --corner ss_cold,tt`).
+     - stability.
+   * - 34
+     - On the extracted core the lock range at tt is centred 2.0% below
+       the calibrated f0 and ends at 2.459 GHz, the range at
+       ss_hot_hicap is 1.27% wide, code 63 runs above fin/4 at 2.35 GHz
+       at ss_cold, and the ring swings 7 to 17% less, so hold, lock,
+       residual, search time and start-up miss where they were met on
+       the schematic with its wiring estimate.
+     - Serious
+     - None yet. Moving the core's coupling to ground moved the centre
+       by only 0.2%, and a larger lock trim would lose 2.42 GHz at
+       ss_hot_hicap (runs/lock_range_extracted.md,
+       runs/extracted_core_rows.md).
+     - hold, lock, residual, search_time, startup.

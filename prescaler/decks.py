@@ -75,8 +75,11 @@ def settle_bias(env, files=(), name="bias", top=None):
     agree, or the run fails.
 
     With top, the bias runs inside that top level (bias_only_top) and the
-    bench's own sources, so that a mismatch sample holds the same bias
-    devices as the prescaler decks. Without it, replica_bias runs alone.
+    bench's own sources and includes, in the order that deck() writes
+    them, so that a mismatch sample holds the same bias devices as the
+    prescaler decks. The kit's parameters in bench/swing_reference.spice
+    move the draws too, so every prescaler deck includes it. Without top,
+    replica_bias runs alone.
     """
     vdd = env["vdd"]
     stop = BIAS_CYCLES / REFERENCE_HZ
@@ -97,14 +100,16 @@ def settle_bias(env, files=(), name="bias", top=None):
             ".param fin=1e9 amp=0",
             f".include {spice.ROOT / 'bench/supply.spice'}",
             f".include {spice.ROOT / 'bench/drive.spice'}",
+            f".include {spice.ROOT / 'bench/swing_reference.spice'}",
             code_sources(vdd, [(0.0, 0)]),
             level_source("inj_en", "inj_en", vdd, [(0.0, 0)]),
         ]
     bias = f"{prefix}xbias"
+    if top is None:
+        circuit.append(f".include {spice.ROOT / 'bench/swing_reference.spice'}")
     text = "\n".join([
         "* Bias settling",
         *circuit,
-        f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         f".ic v({bias}.vref)={{{vdd}-swing_ref}} v({bias}.xreference.switched)={{{vdd}-swing_ref}}",
         f".ic v({bias}.xreference.alive)={vdd}",
         *spice.transient(["all"], "100p", stop, "200p", "bias.txt", start=start),
@@ -196,13 +201,17 @@ def code_sources(vdd, schedule):
 def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice"):
     vdd = env["vdd"]
     if "bias" not in env:
-        env["bias"] = settle_bias(env, top="spice/prescaler.spice")
+        # A nominal corner draws nothing, so replica_bias alone is exact there
+        # and five times cheaper than inside the prescaler
+        top = "spice/prescaler.spice" if env.get("sample") else None
+        env["bias"] = settle_bias(env, top=top)
     lines = [
         f"* {title}",
         spice.include_lines(env, "spice/prescaler.spice"),
         ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
         f".include {spice.ROOT / 'bench/supply.spice'}",
         f".include {spice.ROOT / drive}",
+        f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         sources,
         initial_conditions(vdd, env["bias"]),
         extra,

@@ -41,6 +41,7 @@ def environment():
         "workdir": workdir,
         "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
         "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "sample": bool(os.environ.get("SIGNOFF_SEED")),
     }
 
 

@@ -19,3 +19,5 @@ files were written by signoff and copied here unchanged.
 | lock_range_by_corner.md, lock_drive_14_shunt.patch, lock_trim_1_unit.patch | `signoff sim signoff/prescaler.toml lock_range --corner C`, on the committed cells and on the two patches |
 | crossed_corners.md | `signoff sim runs/crossed/crossed.toml BENCH --corner C` |
 | calibration_pull_mismatch.md | `signoff sim signoff/prescaler.toml pull --corner tt --samples 10` |
+| lock_range_extracted.md, ground_coupling.py | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot_hicap` on the extracted core, and at tt again with its coupling moved to ground by runs/ground_coupling.py |
+| extracted_core_rows.md | `signoff run signoff/prescaler.toml` on the first two commits that simulate the extracted core |

@@ -19,10 +19,11 @@ of its capacitance in series with its plate, and its step is smaller.
 The fitted weights at tt are 1, 2.4, 5.1, 10.7, 22.3 and 44.1, and the
 largest step is from code 15 to 16.
 
-Fix, first part. The fixed load is 22 units, and the prescaler carries
-46 fF a output of wiring at its top level while it simulates the core's
-schematic (spice/prescaler.spice), so the schematic and the drawn core
-see about the same load. The extracted core then spans 1.45 at ss_hot,
+Fix, first part. The fixed load is 22 units. While the prescaler still
+simulated the core's schematic it carried 46 fF a output of wiring at
+its top level, so that the schematic and the drawn core saw about the
+same load. It now simulates the extracted core and carries no estimate.
+The extracted core then spans 1.45 at ss_hot,
 1.46 at ss_cold, 1.58 at tt, 1.69 at ss_hot_hicap and 1.74 at ff_cold,
 with steps of 2.0 to 2.5%.
 
@@ -100,5 +101,6 @@ unit is still caught by LVS. The spec stays open on core_bank_span.
 Still open. Each unit of the large bits carries a whole drain where the
 wide switches shared one between two fingers, which took about 0.025
 off the span at every corner. The extracted core has 466 transistors
-instead of 124. The span at the two cap-low ss corners misses in the
+instead of 124, which layout/merge_parallel.py merges back to 83 for
+simulation (doc/notes/extracted_core_device_count.md). The span at the two cap-low ss corners misses in the
 schematic as well (doc/notes/bank_step_span_corner_spread.md).

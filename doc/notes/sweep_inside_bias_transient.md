@@ -6,18 +6,15 @@ where the fit of the sampled sweep put it 1.2% above
 (runs/calibration_pull_mismatch.md). Samples 2, 3 and 6 differ by 1.5 to
 4%, and they still lock.
 
-Cause. Every sweep starts from the bias of replica_bias alone. With the
-ring running, vbp settles about 20 mV higher at tt, and in calibration
-order, where the three injection gates swing in phase, vbn also moves by
-several millivolts. The replica loop takes well over 100 ns to follow,
-and in some mismatch samples vbp still moves by 10 to 20 mV at 160 ns.
-The sweep's 100 ns lead-in and two reference cycles a code are therefore
-measured inside that transient, and the fit carries its error. The
-product searches about 4 us after its bias has settled, so the error
-belongs to the bench.
+Cause. The sweep is measured while the bias still moves. At a nominal
+corner the ring's start from its balanced point kicks vbp by about 20 mV
+through the loads' gate capacitance, and the replica loop takes about
+100 ns to bring it back. The bias at the end of the sweep agreed with the
+bias run within 2 mV at tt, ss_cold and ss_hot_hicap (`signoff run signoff/prescaler.toml`, commit 848b765). In
+a mismatch sample the bias moved by tens of millivolts through the whole
+sweep, up to 120 mV on vref in sample 9, because the bias run had drawn
+another sample of the bias devices (doc/notes/bias_settle_mismatch_draws.md).
 
-Fix. Not made yet. The sweep must start from the bias as the running
-ring holds it in calibration order, from a run of the whole prescaler
-that is long enough for the replica loop, or the ring's start must stop
-moving vbp. Either costs CPU time that a CI run does not have today
-(runs/ci_cpu_minutes.md).
+Fix. The 100 ns lead-in stays for the ring's start. A mismatch sample's
+bias is settled inside the prescaler's own top level, after which sample
+9 locks at 4.27 deg.
