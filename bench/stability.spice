@@ -194,14 +194,14 @@ xtails  vtail vbn 0     ring_tails
 * ripple at the amplifier input with the reference running
 * The replica break is shorted and the other injection capacitors are made
 * small, so that the opened loops hold still. The transient uses Gear
-* integration because trapezoidal steps crawl on the stiff break elements,
-* and the tolerances of the transient decks, because the default abstol
-* and vntol stopped the extracted core with "timestep too small" at ss_cold.
+* integration because trapezoidal steps crawl on the stiff break elements.
+* A 1 TOhm shunt on every node keeps the extracted core's nets that only
+* capacitors reach from stopping the transient with "timestep too small".
 alter lbreak  = 1n
 alter cbuffer = 1f
 alter cconv_p = 1f
 alter cconv_n = 1f
-option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
+option method=gear rshunt=1e12
 save v(xdut.vref) v(xdut.replica)
 tran 100p 800n
 option method=trap

@@ -334,9 +334,11 @@ running the drawn core, the temperature rows and the pull run.
      - On the extracted core the stability deck stopped at ss_cold with
        "timestep too small" at 6.2 ns.
      - Minor
-     - The deck's transient takes the tolerances of the other transient
-       decks. ss_cold then gave 75.8 deg and tt 79.8 deg as before
-       (`signoff sim signoff/prescaler.toml stability --corner ss_cold,tt`).
+     - The tolerances of the other transient decks mended ss_cold but
+       stopped ss_hot and ss_hot_hicap the same way. A 1 TOhm shunt on
+       every node (rshunt) mends all five, for nets of the extracted
+       core that only capacitors reach. The margins are 75.8 to 82.0
+       deg as before (`signoff sim signoff/prescaler.toml stability`).
      - stability.
    * - 34
      - On the extracted core the lock range at tt is centred 2.0% below
