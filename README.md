@@ -33,9 +33,11 @@ ref (96 MHz) ──┴──────────── calibrator ─ code[5
 | ring_counter | rtl/ring_counter.sv | two-bit Johnson counter, clock gate, 8-bit upper counter |
 
 The ring core is also drawn (layout/ring_core.py, a klayout.db script
-with explicit placement and wires, 11037 um2 by signoff in
-runs/ci_run.txt). The picture below was written by
-layout/plot_ring_core.py from build/gds/ring_core.gds.
+with explicit placement and wires, 9810 um2 by signoff in
+runs/ci_run.txt), and every prescaler row simulates its extracted
+netlist with parallel devices merged (layout/merge_parallel.py). The
+picture below was written by layout/plot_ring_core.py from
+build/gds/ring_core.gds.
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
@@ -126,8 +128,10 @@ then signoff/pending):
 
     make test
 
-`make layout` writes build/gds/ring_core.gds, and `make test` draws it
-first. `make lock-range` runs the lock-range table over the five corners
+`make layout` writes build/gds/ring_core.gds, and `make extract` its
+extracted netlist (`signoff extract`) with parallel devices merged
+(build/extracted/ring_core.merged.spice). `make lock` and `make test` do
+both first. `make lock-range` runs the lock-range table over the five corners
 (17 to 30 CPU minutes a run, runs/lock_range_by_corner.md). `make test`
 installs pytest if it is missing. `.ci/run` installs what the tests use
 and calls `make test`. The plots in doc/plots are written by
@@ -149,7 +153,7 @@ are not met or not built yet. signoff/pending lists every one of them.
 | Folder | Contents |
 |---|---|
 | spice/ | the five blocks and the top level (prescaler.spice) |
-| layout/ | the ring core's layout script and its picture script |
+| layout/ | the ring core's layout script, its picture script and the merge of its extracted netlist |
 | rtl/ | calibrator, ring counter, clock gate and the logic top |
 | bench/ | block benches, stability and start-up decks, the logic testbenches |
 | prescaler/ | Python benches: lock, bank, calibration, core, lock range, drive shift, logic, and their measurements |
