@@ -68,47 +68,55 @@ The ports of the prescaler and its logic are listed below.
 
 The table below gives the rows of the specification as the last whole
 sign-off run printed them (runs/ci_run.txt and runs/ci_table.md, made by
-`.ci/run` on a clean clone). Every prescaler figure comes from the
-schematic, with the drawn core's wiring carried as a 46 fF estimate on
-each ring output, because the prescaler does not simulate the extracted
-core yet (signoff/pending). The drawn core's own row comes from its
-extracted netlist (capacitance only). Residual and search time come from
-the calibration model (the bank fit of a transistor sweep) driven by the
-logic in Icarus.
+`.ci/run` on a clean clone at commit 1964f4d). Every prescaler figure
+comes from the extracted ring core (capacitance only, parallel devices
+merged) with the other four blocks as schematics, which signoff's table
+calls "on the schematic". The drawn core's own row comes from its
+extracted netlist alone. Residual and search time come from the
+calibration model (the bank fit of a transistor sweep) driven by the
+logic in Icarus. The same rows on the schematic core with its 46 fF
+wiring estimate are set beside these in runs/extracted_core_rows.md.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.14 deg | tt | met |
-| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.65 to 6.96 deg | five corners | met |
-| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.66 to 7.03 deg | five corners | met |
-| sensitivity (200 mV per phase) | at most 10 deg | 0.67 to 4.83 deg | five corners | met |
-| duty | 45 to 55% | 48.0 to 49.8% | five corners | met |
-| supply_current | at most 5 mA | 2.72 mA | tt | met |
-| lock_mismatch | at most 10 deg | 1.06 to 4.72 deg, sample 9 unlocked | tt, 10 samples | missed in 1 sample |
-| duty_mismatch | 45 to 55% | 47.4 to 49.3% | tt, 10 samples | met |
-| bank_step | at most 1.3% | 0.77 to 1.23% | five corners | met |
-| bank_span | at least 1.6 | 1.47 to 1.79 | five corners | missed at ss_hot (1.47) and ss_cold (1.48) |
+| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.73 deg | tt | met |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.78 to 9.33 deg, 11.7 deg at ss_hot_hicap and 2.55 GHz, range_error at ss_cold and 2.35 GHz | five corners | missed at ss_cold and ss_hot_hicap |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.91 to 2.95 deg where held | five corners | missed at 2.48 GHz at tt, ff_cold and ss_hot, and at both at ss_hot_hicap |
+| sensitivity (200 mV per phase) | at most 10 deg | 1.06 to 8.16 deg | five corners | met |
+| duty | 45 to 55% | 47.5 to 48.3% | five corners | met |
+| supply_current | at most 5 mA | 2.68 mA | tt | met |
+| lock_mismatch | at most 10 deg | 0.95 to 6.36 deg, sample 3 10.6 deg | tt, 10 samples | missed in 1 sample |
+| duty_mismatch | 45 to 55% | 46.2 to 49.1% | tt, 10 samples | met |
+| bank_step | at most 1.3% | 0.82 to 1.19% | five corners | met |
+| bank_span | at least 1.6 | 1.43 to 1.72 | five corners | missed at ss_hot, ss_cold and tt |
 | stability (phase margin) | at least 60 deg | 75.8 to 82.0 deg | five corners | met |
 | replica_swing (own row) | 340 to 460 mV | 357 to 449 mV | five corners | met |
-| startup | at most 2 us | 0.58 to 0.91 us | five corners | met |
-| residual (model driven by the logic) | within 1% | -0.63 to +0.91% | five corners | met |
-| search_time | at most 5 us | 4.28 us | five corners | met |
-| lock_after_temperature_change (own row) | at most 10 deg | 0.77 and 0.95 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
+| startup | at most 2 us | 0.67 to 0.81 us | five corners | missed at ff_cold and ss_hot_hicap, where the ring's mean amplitude (96 and 88 mV) is under the bench's 100 mV floor |
+| residual (model driven by the logic) | within 1% | -0.53 to +0.79% | five corners | missed at ss_cold (range_error at 2.35 GHz) |
+| search_time | at most 5 us | 4.28 us | five corners | missed at ss_cold (range_error at 2.35 GHz) |
+| lock_after_temperature_change (own row) | at most 10 deg | 2.12 and 1.23 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
-| core_bank_span (drawn core, extracted) | at least 1.6 | 1.45 to 1.74 | five corners | missed at tt, ss_hot and ss_cold |
+| core_bank_span (drawn core, extracted) | at least 1.6 | 1.42 to 1.71 | five corners | missed at tt, ss_hot and ss_cold |
 | model_agreement, flow rows | | | | not built yet |
-| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.69 to 1.72 deg at 2.352 GHz at four corners | five corners | missed at 2.548 GHz and at ss_hot_hicap |
+| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.77 to 1.34 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
 | calibration_yield (stretch) | | | | not built yet |
 
+Moving the prescaler onto the extracted core cost hold, lock, start-up,
+residual and search time, which were met on the schematic with its
+wiring estimate. The lock range at tt was already centred about 2% low,
+and on the extracted core it is a quarter narrower; at ss_cold the
+bank no longer reaches 2.35 GHz (doc/notes/extracted_core_lock_range.md,
+runs/lock_range_extracted.md).
+
 The plot below shows the phase of every output edge against fin after
-inj_en rises, at tt and 2.45 GHz (schematic, the lock run of the same
-sign-off run, written by prescaler/plot_lock_phase.py). The drift row
+inj_en rises, at tt and 2.45 GHz (extracted ring core, the lock run of
+the same sign-off run, written by prescaler/plot_lock_phase.py). The drift row
 judges edges 65 to 97 (shaded).
 
 ![Locked phase at tt](doc/plots/lock_phase_tt.png)
 
 Rows not met, and every part not built yet, are listed with their reasons
-in signoff/pending. The clean-clone run took 336 CPU minutes, over the
+in signoff/pending. The clean-clone run took 335 CPU minutes, over the
 200 that a run may take (runs/ci_cpu_minutes.md).
 
 ## 4. Use

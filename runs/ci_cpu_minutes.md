@@ -1,13 +1,14 @@
 # CPU minutes of each bench in a whole sign-off run
 
-The clean-clone run of runs/ci_run.txt (commit 2806d19) was made on 8
-cores with an empty HOME under
+The clean-clone run of runs/ci_run.txt (commit 1964f4d, the first with
+every prescaler row on the extracted ring core) was made on 8 cores with
+an empty HOME under
 
     /usr/bin/time -v bash .ci/run
 
-which gave 336 CPU minutes and 48.0 minutes of wall time for the whole
-of it: pytest, the layout script, both configurations and their fault
-reruns. The table was then made by
+which gave 335 CPU minutes and 49.1 minutes of wall time for the whole
+of it: pytest, the layout script and its extraction, both configurations
+and their fault reruns. The table was then made by
 
     python3 runs/bench_minutes.py build/signoff/prescaler build/signoff/ring_core
 
@@ -18,18 +19,25 @@ after the other, so these stand for CPU minutes. The fault reruns (about
 
 ```
 bench                     runs  mean min  max min  sum min
-prescaler/bank               5      6.04     7.04     30.2
-prescaler/bias               5      0.34     0.36      1.7
-prescaler/calibration        5      3.08     4.67     15.4
-prescaler/lock              54      4.51     7.26    243.6
-prescaler/logic              1      0.08     0.08      0.1
-prescaler/stability          5      0.96     1.05      4.8
-prescaler/startup            5      6.08    12.13     30.4
-ring_core/core               5      1.77     1.92      8.9
-all                         85                      335.0
+prescaler/bank               5      5.82     6.35     29.1
+prescaler/bias               5      0.27     0.30      1.4
+prescaler/calibration        5      2.72     3.73     13.6
+prescaler/lock              54      4.76     7.45    256.8
+prescaler/logic              1      0.06     0.06      0.1
+prescaler/stability          5      0.82     0.94      4.1
+prescaler/startup            5      5.67    10.75     28.3
+ring_core/core               5      1.14     1.22      5.7
+all                         85                       339.1
 ```
 
-An earlier run of both configurations at once on the same circuits
+The extracted core costs about what the schematic did, because its
+parallel devices are merged (doc/notes/extracted_core_device_count.md).
+The ten mismatch runs take about half a minute more each, for their bias
+run inside the prescaler (doc/notes/bias_settle_mismatch_draws.md). The
+run before, on the schematic core (commit 2806d19), gave 336 CPU minutes
+and 48.0 minutes of wall time.
+
+An earlier run of both configurations at once on the schematic core
 (commit 414e3f6, `/usr/bin/time -v signoff run` on each) gave 290 CPU
 minutes for the prescaler and 9.8 for ring_core, with 230 minutes in the
 lock bench, so a run's CPU time moves by about a tenth from one run to

@@ -46,3 +46,10 @@ What changed, and why:
   (doc/notes/bias_settle_mismatch_draws.md), and the stability deck for
   its tolerances (design review finding 33). Both are mended in commit
   26228a7.
+
+The clean-clone run on commit 1964f4d (runs/ci_table.md,
+runs/ci_values.csv) holds the current figures, with the bits evened out,
+every mismatch sample's bias drawn as in its decks and the stability deck
+mended. There bank_step and stability are met again, sample 9 locks, and
+hold, lock, lock_mismatch (sample 3, 10.6 deg), start-up, residual and
+search time stay missed.
