@@ -12,9 +12,9 @@ once. A MOS finger drawn with drain and source the other way round is the
 same device, so drain and source are put in one order first. A merged
 device carries its count as mult (mf for a MIM) as well, because the kit
 scales its mismatch by that count, and m alone would give N fingers the
-mismatch of one. Devices with
-every terminal on one net carry no current and are dropped. Capacitors
-between the same two nets are summed. Nothing else is changed.
+mismatch of one. Devices with every terminal on one net carry no current
+and are dropped. Capacitors between the same two nets are summed.
+Nothing else is changed.
 
     merge_parallel.py EXTRACTED OUTPUT
 """

@@ -74,12 +74,10 @@ def settle_bias(env, files=(), name="bias", top=None):
     400 ns to fade. The two last windows of ten reference cycles must
     agree, or the run fails.
 
-    With top, the bias runs inside that top level (bias_only_top) and the
-    bench's own sources and includes, in the order that deck() writes
-    them, so that a mismatch sample holds the same bias devices as the
-    prescaler decks. The kit's parameters in bench/swing_reference.spice
-    move the draws too, so every prescaler deck includes it. Without top,
-    replica_bias runs alone.
+    With top, the bias runs inside that top level (bias_only_top) under
+    the same lines as every prescaler deck (top_level), so that a mismatch
+    sample holds the same bias devices as the prescaler decks. Without
+    top, replica_bias runs alone.
     """
     vdd = env["vdd"]
     stop = BIAS_CYCLES / REFERENCE_HZ
@@ -89,24 +87,18 @@ def settle_bias(env, files=(), name="bias", top=None):
         circuit = [
             spice.include_lines(env, *files, "bench/supply.spice"),
             "xbias    vdd 0 ibias ref vbn vbp replica_bias",
+            f".include {spice.ROOT / 'bench/swing_reference.spice'}",
         ]
     else:
         prefix = "xdut."
         path = env["workdir"] / "bias_top.spice"
         path.write_text(bias_only_top((spice.ROOT / top).read_text()))
-        circuit = [
-            spice.include_lines(env),
-            f".include {path}",
-            ".param fin=1e9 amp=0",
-            f".include {spice.ROOT / 'bench/supply.spice'}",
-            f".include {spice.ROOT / 'bench/drive.spice'}",
-            f".include {spice.ROOT / 'bench/swing_reference.spice'}",
+        sources = "\n".join([
             code_sources(vdd, [(0.0, 0)]),
             level_source("inj_en", "inj_en", vdd, [(0.0, 0)]),
-        ]
+        ])
+        circuit = top_level(env, path, {"fin": 1e9, "amp": 0.0}, sources)
     bias = f"{prefix}xbias"
-    if top is None:
-        circuit.append(f".include {spice.ROOT / 'bench/swing_reference.spice'}")
     text = "\n".join([
         "* Bias settling",
         *circuit,
@@ -198,6 +190,24 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
+def top_level(env, top, params, sources, drive="bench/drive.spice"):
+    """Includes, parameters and sources above the prescaler in every deck.
+
+    ngspice draws a mismatch sample's values in an order that these lines
+    set as well as the netlist, and the kit's parameters read by
+    bench/swing_reference.spice move it, so the bias run of a sample and
+    its decks share this list.
+    """
+    return [
+        spice.include_lines(env, top),
+        ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
+        f".include {spice.ROOT / 'bench/supply.spice'}",
+        f".include {spice.ROOT / drive}",
+        f".include {spice.ROOT / 'bench/swing_reference.spice'}",
+        sources,
+    ]
+
+
 def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice"):
     vdd = env["vdd"]
     if "bias" not in env:
@@ -207,12 +217,7 @@ def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.
         env["bias"] = settle_bias(env, top=top)
     lines = [
         f"* {title}",
-        spice.include_lines(env, "spice/prescaler.spice"),
-        ".param " + " ".join(f"{k}={v:.6e}" for k, v in params.items()),
-        f".include {spice.ROOT / 'bench/supply.spice'}",
-        f".include {spice.ROOT / drive}",
-        f".include {spice.ROOT / 'bench/swing_reference.spice'}",
-        sources,
+        *top_level(env, spice.ROOT / "spice/prescaler.spice", params, sources, drive),
         initial_conditions(vdd, env["bias"]),
         extra,
         # The default abstol and vntol stalled a 64-code sweep on a code
