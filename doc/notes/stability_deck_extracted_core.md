@@ -5,9 +5,9 @@ transient stopped with "timestep too small" at 6.2 ns at ss_cold
 (`signoff run signoff/prescaler.toml`, commit 848b765), so the deck gave
 no phase margin there.
 
-Cause. The extracted core holds nets that only capacitors reach, such as
-dummy plates and coupling to the stage wiring, and the transient with
-Gear integration could not settle their voltages. The tolerances of the
+Cause, as the fix indicates. The extracted core holds nets that only
+capacitors reach, whose voltages the transient could not settle. Which
+nets they are was not traced. The tolerances of the
 other transient decks (abstol 1e-10, vntol 1e-5, chgtol 1e-15) mended
 ss_cold but stopped ss_hot and ss_hot_hicap the same way (commit 26228a7,
 `signoff run signoff/prescaler.toml`).
