@@ -30,9 +30,9 @@ vdrain   drain vss {vdd-0.85}
 rtail_1  drain tail_1 250
 rtail_2  drain tail_2 250
 rtail_3  drain tail_3 250
-xinject_1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinject_2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinject_3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_1 tail_1 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xinject_2 tail_2 gate_2 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xinject_3 tail_3 gate_3 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 .ends injection_path
 
 * ----------------------------------------------------------------------

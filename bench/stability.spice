@@ -85,9 +85,9 @@ xmirror_x   0 ibias_x vbn_x                           replica_bias_mirror
 
 * injection devices, sized as xinject in ring_core_stage
 vdrain_x    inject_drain 0 {vdd-0.85}
-xinject_1   inject_drain inject_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinject_2   inject_drain inject_2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinject_3   inject_drain inject_3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinject_1   inject_drain inject_1 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xinject_2   inject_drain inject_2 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
+xinject_3   inject_drain inject_3 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * ----------------------------------------------------------------------
 * Converter loops, broken at the bias networks

@@ -20,9 +20,9 @@ DEVICES = {
     "load":        ("pfet_lvt",  6.0,   0.35,  2),
     "pair":        ("nfet",     32.0,   0.15,  4),
     "cross":       ("nfet",      8.0,   0.15,  4),
-    "cross_tail":  ("nfet",      2.0,   0.5,   1),
-    "tail":        ("nfet",      8.0,   0.5,   2),
-    "inject":      ("nfet",      8.0,   0.5,   2),
+    "cross_tail":  ("nfet",      4.0,   0.5,   2),
+    "tail":        ("nfet",      8.5,   0.5,   2),
+    "inject":      ("nfet",      8.5,   0.5,   2),
     "trim_n":      ("nfet",      1.0,   0.15,  1),
     "trim_p":      ("pfet",      2.0,   0.15,  2),
     "switch":      ("nfet",      0.42,  0.15,  1),
@@ -171,6 +171,7 @@ class Row:
                        + [g - INNER_STRIP / 2 for g in self.gates[1:]]
                        + [self.gates[-1] + length + GATE_GAP + CONTACT / 2])
         self.bars = {}
+        self.bar_li = {}
         self.contacts = []
         self._draw(bars)
 
@@ -241,9 +242,11 @@ class Row:
         for x in xs:
             c.centred("licon", x, y, CONTACT)
             self.contacts.append((x, y))
-        c.box("li", min(xs) - CONTACT / 2 - 0.09, y - CONTACT / 2, max(xs) + CONTACT / 2 + 0.09, y + CONTACT / 2)
+        li_left, li_right = min(xs) - CONTACT / 2 - 0.09, max(xs) + CONTACT / 2 + 0.09
+        c.box("li", li_left, y - CONTACT / 2, li_right, y + CONTACT / 2)
         for owner in owners:
             self.bars[owner] = (left, right, y)
+            self.bar_li[owner] = (li_left, li_right)
 
     def _dummy(self, k):
         """Dummy gate tied by li to its outer strip, so all its terminals share one net."""
@@ -789,7 +792,8 @@ class Stage:
         """mcons along a gate bar under a met1 line."""
         c = self.canvas
         left, right, _ = row.bars[owner]
-        for x in column(0.36, CONTACT, left + 0.1, right - 0.1):
+        li_left, li_right = row.bar_li[owner]
+        for x in column(0.36, CONTACT, max(left + 0.1, li_left), min(right - 0.1, li_right)):
             c.centred("mcon", x, y, CONTACT)
         c.box("met1", left, y - 0.13, right, y + 0.13)
 
@@ -890,7 +894,7 @@ def build(path):
             c.centred("via3", in_x, tracks[side][k - 1], 0.2)
 
     # Taps, well and bias lines of the stage row
-    row_left, row_right = 2.0, centres[-1] + 4.5
+    row_left, row_right = 2.0, centres[-1] + max(4.5, stage.cell.dbbox().right + 0.3)
     supply_x = 3 * pitch + 0.8
     for y, kind in ((stage.ptap_y, "ptap"), (stage.ptap2_y, "ptap"), (stage.ntap_y, "ntap")):
         tap_strip(c, row_left, row_right, y - TAP / 2, kind)

@@ -127,7 +127,7 @@ cwire   vbp vss 20f
 .subckt replica_bias_stage vdd vss vbn vbp replica
 xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
 xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.05 as=3.05 pd=21.58 ps=21.58
 .ends replica_bias_stage
 
 * ----------------------------------------------------------------------

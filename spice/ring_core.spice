@@ -48,18 +48,21 @@ xload_n2 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as
 xpair_p  out_p in_p tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpair_n  out_n in_n tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Cross-coupled pair on an eighth of the tail
+* Cross-coupled pair on a fifth of the stage current
 * With 400 mV held across linear loads the stage gain is only about 3,
-* so the pair would not steer its whole tail without it.
+* so the pair would not steer its whole tail without it. On a ninth, the
+* extracted ring swung under 100 mV at ff_cold and ss_hot_hicap and held
+* lock over only 1.3% at ss_hot_hicap.
 xcross_p out_p out_n cross vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcross_n out_n out_p cross vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcrosst  cross vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xcrosst  cross vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * DC tail and injection device
-* The injection gate is AC coupled and biased from vbn, so together they
-* carry 16 tail units of 13 uA.
-xtail    tail  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinject  tail  gate vss  vss sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The injection gate is AC coupled and biased from vbn. They are 6% wider
+* than the 8 um that the stage had on a ninth, to win back the speed that
+* the larger cross-coupled pair takes.
+xtail    tail  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=8.5  l=0.5  ad=2.47 as=2.47 pd=17.58 ps=17.58
+xinject  tail  gate vss  vss sky130_fd_pr__nfet_01v8 w=8.5  l=0.5  ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 .ends ring_core_stage
 
