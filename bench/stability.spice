@@ -10,35 +10,9 @@
 * ----------------------------------------------------------------------
 
 vdd     vdd     0  {vdd}
-vdrain  vdrain  0  {vdd-0.2}
-vtail   vtail   0  0.6
 ibias   0 ibias 20u
 ibiasac 0 ibias_ac 20u
 ibiasx  0 ibias_x  20u
-
-* ----------------------------------------------------------------------
-* Ring stand-ins
-* ----------------------------------------------------------------------
-
-* six load devices of 4 units on vbp
-.subckt ring_loads vdd vdrain vbp
-xload1  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload2  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload3  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload4  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload5  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload6  vdrain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends ring_loads
-
-* three 16-unit tails, each behind its 1.2 kOhm gate resistor
-.subckt ring_tails vtail vbn vss
-xrgate1 vbn gate1 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrgate2 vbn gate2 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrgate3 vbn gate3 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xtail1  vtail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2  vtail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail3  vtail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends ring_tails
 
 * ----------------------------------------------------------------------
 * Replica loop, broken at the amplifier input
@@ -55,8 +29,10 @@ cinject     inj_replica drive_replica 1
 vinject     drive_replica 0 dc 0 ac 1
 xamplifier  vdd 0 vbn_ac vref_dc inj_replica vbp_ac   replica_bias_amplifier
 
-xloads_ac   vdd vdrain vbp_ac                         ring_loads
-xtails_ac   vtail vbn_ac 0                            ring_tails
+* The ring loads vbp and vbn with its own devices. Its outputs are joined
+* in pairs, which holds it at its balanced operating point.
+xring_ac    vdd 0 vbn_ac vbp_ac vbn_ac vbn_ac vbn_ac 0 0 0 0 0 0 vdd
++           ring_ac1 ring_ac1 ring_ac2 ring_ac2 ring_ac3 ring_ac3 ring_core
 
 * ----------------------------------------------------------------------
 * Input buffer loop, broken at the feedback resistor
@@ -178,8 +154,8 @@ vref    ref_src 0  pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
 rref    ref_src ref 50
 xdut    vdd 0 ibias ref vbn vbp  replica_bias
 
-xloads  vdd vdrain vbp  ring_loads
-xtails  vtail vbn 0     ring_tails
+xring   vdd 0 vbn vbp vbn vbn vbn 0 0 0 0 0 0 vdd
++       ring_dc1 ring_dc1 ring_dc2 ring_dc2 ring_dc3 ring_dc3 ring_core
 
 * ----------------------------------------------------------------------
 * Measurements
@@ -197,13 +173,16 @@ xtails  vtail vbn 0     ring_tails
 * integration because trapezoidal steps crawl on the stiff break elements.
 * A 1 TOhm shunt on every node keeps the extracted core's nets that only
 * capacitors reach from stopping the transient with "timestep too small".
+* With the ring's own devices on vbp and vbn the first picoseconds still
+* stopped it at some corners, at the converter breaks or the reference
+* source, until gmin was raised to 1e-10 and the step held to 10 ps.
 alter lbreak  = 1n
 alter cbuffer = 1f
 alter cconv_p = 1f
 alter cconv_n = 1f
-option method=gear rshunt=1e12
+option method=gear rshunt=1e12 gmin=1e-10
 save v(xdut.vref) v(xdut.replica)
-tran 100p 800n
+tran 100p 800n 0 10p
 option method=trap
 meas tran vref_hi  max v(xdut.vref)    from=789.6n to=800n
 meas tran vref_lo  min v(xdut.vref)    from=789.6n to=800n

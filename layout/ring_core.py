@@ -17,7 +17,7 @@ import klayout.db as db
 # switch row is one bank unit's switch, drawn once in every unit cell.
 DEVICES = {
     #               model       w      l      n
-    "load":        ("pfet_lvt",  6.0,   0.35,  2),
+    "load":        ("pfet_lvt",  7.0,   0.35,  2),
     "pair":        ("nfet",     32.0,   0.15,  4),
     "cross":       ("nfet",      8.0,   0.15,  4),
     "cross_tail":  ("nfet",      4.0,   0.5,   2),

@@ -125,7 +125,7 @@ cwire   vbp vss 20f
 * finger, two 8 um pair fingers and half the ring's tail and cross tail,
 * so the replica tail sits at the ring tail's drain voltage.
 .subckt replica_bias_stage vdd vss vbn vbp replica
-xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xload   replica vbp vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
 xpair   replica vdd source vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail   source  vbn vss    vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.05 as=3.05 pd=21.58 ps=21.58
 .ends replica_bias_stage

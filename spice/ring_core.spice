@@ -39,10 +39,10 @@ xbank_3n out3_n vss code_0 code_1 code_2 code_3 code_4 code_5 trim ring_core_ban
 * Low-threshold loads keep about 0.2 V more overdrive at ss and -40 C,
 * where standard loads run out of gate drive before the swing is held.
 * The replica carries one finger at half the tail current.
-xload_p1 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xload_p2 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xload_n1 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
-xload_n2 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xload_p1 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
+xload_p2 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
+xload_n1 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
+xload_n2 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
 
 * Pair, wide for gm/Id near 15 at 100 uA a side
 xpair_p  out_p in_p tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
