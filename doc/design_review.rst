@@ -348,8 +348,32 @@ running the drawn core, the temperature rows and the pull run.
        residual, search time and start-up miss where they were met on
        the schematic with its wiring estimate.
      - Serious
-     - None yet. Moving the core's coupling to ground moved the centre
-       by only 0.2%, and a larger lock trim would lose 2.42 GHz at
-       ss_hot_hicap (runs/lock_range_extracted.md,
-       runs/extracted_core_rows.md).
+     - Moving the core's coupling to ground moved the centre by only
+       0.2%, and a larger lock trim would lose 2.42 GHz at ss_hot_hicap
+       (runs/lock_range_extracted.md). The cross-coupled pair now
+       carries a fifth of the stage current (finding 35). Hold misses
+       only at ss_hot_hicap (10.15 deg at 2.48 GHz), start-up only there
+       (98.4 mV), and code 63 at ss_cold stays above fin/4 at 2.35 GHz
+       (bank_span).
      - hold, lock, residual, search_time, startup.
+   * - 35
+     - With the cross-coupled pair on a ninth of the stage current the
+       extracted ring swung 88 mV at ss_hot_hicap and held lock over
+       only 1.27% each side there.
+     - Serious
+     - The pair carries a fifth, with 8.5 um tail and injection devices
+       to keep the ring's speed and 3.5 um load fingers so that the
+       replica loop stays in range at ss_hot_hicap
+       (doc/notes/cross_pair_share.md,
+       doc/notes/replica_headroom_ss_hot_hicap.md).
+     - runs/stage_current_attempts.md; hold, lock, startup,
+       lock_mismatch.
+   * - 36
+     - With the larger pair the stability deck's ripple transient
+       stopped in its first picoseconds at some corners, and its
+       stand-ins for the ring's loads and tails had the earlier sizes.
+     - Minor
+     - The deck loads vbp and vbn with ring_core itself, and the ripple
+       transient runs with gmin at 1e-10 and a 10 ps step
+       (doc/notes/stability_deck_extracted_core.md).
+     - stability.

@@ -79,34 +79,34 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.73 deg | tt | met |
-| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.78 to 9.33 deg, 11.7 deg at ss_hot_hicap and 2.55 GHz, range_error at ss_cold and 2.35 GHz | five corners | missed at ss_cold and ss_hot_hicap |
-| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.91 to 2.95 deg where held | five corners | missed at 2.48 GHz at tt, ff_cold and ss_hot, and at both at ss_hot_hicap |
-| sensitivity (200 mV per phase) | at most 10 deg | 1.06 to 8.16 deg | five corners | met |
-| duty | 45 to 55% | 47.5 to 48.3% | five corners | met |
-| supply_current | at most 5 mA | 2.68 mA | tt | met |
-| lock_mismatch | at most 10 deg | 0.95 to 6.36 deg, sample 3 10.6 deg | tt, 10 samples | missed in 1 sample |
-| duty_mismatch | 45 to 55% | 46.2 to 49.1% | tt, 10 samples | met |
-| bank_step | at most 1.3% | 0.82 to 1.19% | five corners | met |
-| bank_span | at least 1.6 | 1.43 to 1.72 | five corners | missed at ss_hot, ss_cold and tt |
+| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.12 deg | tt | met |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.69 to 8.66 deg, range_error at ss_cold and 2.35 GHz | five corners | missed at ss_cold |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.74 to 2.98 deg, 9.53 and 10.15 deg at ss_hot_hicap | five corners | missed at 2.48 GHz at ss_hot_hicap |
+| sensitivity (200 mV per phase) | at most 10 deg | 0.81 to 5.91 deg | five corners | met |
+| duty | 45 to 55% | 48.0 to 49.0% | five corners | met |
+| supply_current | at most 5 mA | 2.80 mA | tt | met |
+| lock_mismatch | at most 10 deg | 0.90 to 4.43 deg | tt, 10 samples | met |
+| duty_mismatch | 45 to 55% | 46.8 to 49.3% | tt, 10 samples | met |
+| bank_step | at most 1.3% | 0.83 to 1.22% | five corners | met |
+| bank_span | at least 1.6 | 1.44 to 1.73 | five corners | missed at ss_hot, ss_cold and tt |
 | stability (phase margin) | at least 60 deg | 75.8 to 82.0 deg | five corners | met |
-| replica_swing (own row) | 340 to 460 mV | 357 to 449 mV | five corners | met |
-| startup | at most 2 us | 0.67 to 0.81 us | five corners | missed at ff_cold and ss_hot_hicap, where the ring's mean amplitude (96 and 88 mV) is under the bench's 100 mV floor |
-| residual (model driven by the logic) | within 1% | -0.53 to +0.79% | five corners | missed at ss_cold (range_error at 2.35 GHz) |
+| replica_swing (own row) | 340 to 460 mV | 356 to 449 mV | five corners | met |
+| startup | at most 2 us | 0.58 to 0.80 us | five corners | missed at ss_hot_hicap, where the ring's mean amplitude (98.4 mV) is under the bench's 100 mV floor |
+| residual (model driven by the logic) | within 1% | -0.70 to +0.77% | five corners | missed at ss_cold (range_error at 2.35 GHz) |
 | search_time | at most 5 us | 4.28 us | five corners | missed at ss_cold (range_error at 2.35 GHz) |
-| lock_after_temperature_change (own row) | at most 10 deg | 2.12 and 1.23 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
+| lock_after_temperature_change (own row) | at most 10 deg | 1.38 and 0.98 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
-| core_bank_span (drawn core, extracted) | at least 1.6 | 1.42 to 1.71 | five corners | missed at tt, ss_hot and ss_cold |
+| core_bank_span (drawn core, extracted) | at least 1.6 | 1.43 to 1.73 | five corners | missed at tt, ss_hot and ss_cold |
 | model_agreement, flow rows | | | | not built yet |
-| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.77 to 1.34 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
+| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.70 to 1.23 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
 | calibration_yield (stretch) | | | | not built yet |
 
-Moving the prescaler onto the extracted core cost hold, lock, start-up,
-residual and search time, which were met on the schematic with its
-wiring estimate. The lock range at tt was already centred about 2% low,
-and on the extracted core it is a quarter narrower; at ss_cold the
-bank no longer reaches 2.35 GHz (doc/notes/extracted_core_lock_range.md,
-runs/lock_range_extracted.md).
+The ring's cross-coupled pair carries a fifth of the stage current, which
+widened the lock range and raised the ring's swing on the extracted
+core. Hold and start-up now miss only at ss_hot_hicap, where the swing
+reference holds 360 mV on the high MIM corner, and at ss_cold the bank
+does not reach 2.35 GHz (doc/notes/cross_pair_share.md,
+runs/stage_current_attempts.md).
 
 The plot below shows the phase of every output edge against fin after
 inj_en rises, at tt and 2.45 GHz (extracted ring core, the lock run of

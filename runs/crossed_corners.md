@@ -71,3 +71,33 @@ at code 0. What still misses, and stays listed under crossed_corners:
 - sf, 1.62 V, -40 C: the replica holds 414 mV against a 349 mV
   reference, as in the first run.
 - The converter draws 1.06 and 1.32 mA at the fast corners at 1.98 V.
+
+## Third run, larger cross-coupled pair
+
+The same benches ran again on commit e15c260, whose stage puts a fifth of
+its current on the cross-coupled pair, with 8.5 um tail and injection
+devices and 3.5 um load fingers:
+
+    signoff sim runs/crossed/crossed.toml buffer exchange ring bias converter --corner ss_cold_hicap,ff_hot_lowv,ff_cold_lowcap,ss_cold_highv,sf_cold,fs_hot -j 8
+
+The table below gives its figures. The converter's are those of the
+second run to within 0.1%, and the gate drive is about 1.5% lower,
+because the injection device is wider.
+
+| Corner | Gate drive at 400 / 200 mV (mV) | Ring f0 code 0 / 21 / 63 (MHz) | Ring swing (mV) | Held swing (mV) | Duty (%) | Converter (mA) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap high | 97.5 / 94.6 | 789 / 637 / 463 | 161 | 377 | 50.9 | 0.13 |
+| ff, 1.62 V, 105 C, res and cap low | 87.9 / 88.3 | 646 / 558 / 444 | 205 | 445 | 49.3 | 0.68 |
+| ff, 1.98 V, -40 C, res and cap low | 106.9 / 107.9 | 822 / 704 / 555 | 184 | 455 | 50.8 | 1.06 |
+| ss, 1.98 V, -40 C, res and cap low | 107.0 / 107.6 | 892 / 772 / 614 | 185 | 453 | 51.0 | 0.39 |
+| sf, 1.62 V, -40 C, res and cap high | 96.9 / 97.8 | 672 / 532 / 379 | 172 | 413 | 50.7 | 0.15 |
+| fs, 1.98 V, 105 C, res and cap low | 107.7 / 108.2 | 731 / 638 / 514 | 205 | 451 | 49.0 | 1.32 |
+
+The ring swings 10 to 15% more than in the second run. What misses is
+what missed before, and stays listed under crossed_corners:
+
+- ss, 1.98 V, -40 C, cap low: code 63 runs at 614 MHz, above 587.5 MHz.
+- sf, 1.62 V, -40 C: the replica holds 413 mV against a 349 mV
+  reference. At ss, 1.62 V, -40 C with the high corners it holds 377 mV
+  against 347 mV, as in both earlier runs.
+- The converter draws 1.06 and 1.32 mA at the fast corners at 1.98 V.

@@ -66,3 +66,26 @@ attempt 5 puts its extra current through both the DC tail and the
 injection device, whose fingers must match in the drawn row. Attempt 5
 was kept, and its margin at ss_hot_hicap (code 0 at 640.2 MHz against
 637.5 MHz for 2.55 GHz) is smaller than attempt 0's.
+
+## 3. The design kept
+
+With attempt 5 at ss_hot_hicap the replica loop ran out of range, so the
+held swing was 387 mV against a 350 mV reference and the bank bench
+found code 63 too slow for its window (doc/notes/replica_headroom_ss_hot_hicap.md).
+Commit e15c260 keeps attempt 5's stage with 3.5 um load fingers in the
+ring and the replica, which holds the loop in range. The whole sign-off
+run on it (runs/ci_table.md) gives, on the extracted core:
+
+| Row | Figure |
+|---|---|
+| hold | 0.74 to 2.98 deg, 9.53 and 10.15 deg at ss_hot_hicap |
+| lock | 0.69 to 8.66 deg, range_error at ss_cold and 2.35 GHz |
+| lock_mismatch | 0.90 to 4.43 deg over the ten samples |
+| sensitivity | 0.81 to 5.91 deg |
+| startup | 0.58 to 0.80 us, 98.4 mV of ring amplitude at ss_hot_hicap |
+| bank_step, bank_span | 0.83 to 1.22%, 1.44 to 1.73 |
+| supply_current | 2.80 mA |
+
+The held swing at ss_hot_hicap is 360 mV, which the swing reference sets
+on the high MIM corner, and there the lock range and the ring's amplitude
+fall back to about the edge of what hold and start-up need.

@@ -19,7 +19,11 @@ junctions put on the tails and outputs, which would lower the stage's
 gain at f0 and with it both the swing and the share of the tail current
 that injection can steer.
 
-Fix. None yet. A larger lock trim moves the centre at every corner by
-about the same amount, so it cannot hold 2.42 GHz at ss_hot_hicap, whose
-range is 1.27% wide, and 2.48 GHz at tt together. The rows stay in
-signoff/pending.
+Fix. A larger lock trim moves the centre at every corner by about the
+same amount, so it cannot hold 2.42 GHz at ss_hot_hicap, whose range is
+1.27% wide, and 2.48 GHz at tt together, and it was not changed. The
+cross-coupled pair now carries a fifth of the stage current
+(doc/notes/cross_pair_share.md). With 3 um loads the range at tt was
+then centred 1.8% low and about 3.2% wide on the rising sweep, and with
+the 3.5 um loads kept 2.48 GHz is held at every corner but ss_hot_hicap,
+where it drifts by 10.15 deg (runs/stage_current_attempts.md).

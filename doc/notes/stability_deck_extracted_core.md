@@ -16,3 +16,20 @@ Fix. The transient keeps the default tolerances and puts a 1 TOhm shunt
 on every node (rshunt=1e12). All five corners then ran, with phase
 margins of 75.8 to 82.0 deg as on the schematic
 (`signoff sim signoff/prescaler.toml stability`, commit 6c16d30).
+
+With the larger cross-coupled pair (commit 3bbef72) the same transient
+stopped again in its first picoseconds, at ff_cold with the deck of that
+commit, and at other corners with each setting tried on the way (gmin,
+maxord, tolerances, a smaller rshunt, a larger itl4, every break closed
+or no initial conditions). ngspice named the converter breaks'
+return nodes or the reference source as the trouble. Each setting mended
+some corners and stopped others, so these are numerical rather than a
+circuit fault, and the cause was not traced further.
+
+Fix. The deck's stand-ins for the ring's loads and tails were the earlier
+ring's sizes, so they were replaced by ring_core itself with its outputs
+joined in pairs. The ripple transient raises gmin to 1e-10 and holds its
+step to 10 ps. All five corners then ran, with margins of 75.8 to 82.0
+deg as before (the deck of commit e15c260 run by hand with ngspice from
+the run folders of `signoff sim signoff/prescaler.toml stability`). The
+deck now takes about 5 CPU minutes a corner, against under 1.
