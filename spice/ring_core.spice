@@ -38,7 +38,9 @@ xbank_3n out3_n vss code_0 code_1 code_2 code_3 code_4 code_5 trim ring_core_ban
 * Triode loads, two fingers each
 * Low-threshold loads keep about 0.2 V more overdrive at ss and -40 C,
 * where standard loads run out of gate drive before the swing is held.
-* The replica carries one finger at half the tail current.
+* The replica carries one finger at half the tail current. Fingers of
+* 3.5 um keep the replica loop in range at ss_hot_hicap, where 3 um ran
+* it to its floor once the cross-coupled pair took a fifth.
 xload_p1 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
 xload_p2 out_p vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58
 xload_n1 out_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02  as=1.02  pd=7.58 ps=7.58

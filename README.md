@@ -68,7 +68,7 @@ The ports of the prescaler and its logic are listed below.
 
 The table below gives the rows of the specification as the last whole
 sign-off run printed them (runs/ci_run.txt and runs/ci_table.md, made by
-`.ci/run` on a clean clone at commit 1964f4d). Every prescaler figure
+`.ci/run` on a clean clone at commit ecd9792). Every prescaler figure
 comes from the extracted ring core (capacitance only, parallel devices
 merged) with the other four blocks as schematics, which signoff's table
 calls "on the schematic". The drawn core's own row comes from its
@@ -116,7 +116,7 @@ judges edges 65 to 97 (shaded).
 ![Locked phase at tt](doc/plots/lock_phase_tt.png)
 
 Rows not met, and every part not built yet, are listed with their reasons
-in signoff/pending. The clean-clone run took 335 CPU minutes, over the
+in signoff/pending. The clean-clone run took 353 CPU minutes, over the
 200 that a run may take (runs/ci_cpu_minutes.md).
 
 ## 4. Use

@@ -21,3 +21,5 @@ files were written by signoff and copied here unchanged.
 | calibration_pull_mismatch.md | `signoff sim signoff/prescaler.toml pull --corner tt --samples 10` |
 | lock_range_extracted.md, ground_coupling.py | `signoff sim signoff/prescaler.toml lock_range --corner tt,ss_hot_hicap` on the extracted core, and at tt again with its coupling moved to ground by runs/ground_coupling.py |
 | extracted_core_rows.md | `signoff run signoff/prescaler.toml` on the first two commits that simulate the extracted core |
+| stage_current_attempts.md, stage_variant.py, stage_x2.patch, stage_x3.patch, stage_x2r.patch, stage_x2rc.patch | runs/stage_variant.py on the extracted core of commit 9fc3b5e with a schematic patch, then `signoff sim` of the core, startup and lock_range benches |
+| load_length_temperature.md, stage_load_0.5.patch, stage_load_0.7.patch, stage_load_1.0.patch | runs/stage_variant.py --load-length on commit 3bbef72 with a schematic patch, then `signoff sim signoff/ring_core.toml core --at temp=-40,105` |

@@ -1,12 +1,12 @@
 # CPU minutes of each bench in a whole sign-off run
 
-The clean-clone run of runs/ci_run.txt (commit 1964f4d, the first with
-every prescaler row on the extracted ring core) was made on 8 cores with
-an empty HOME under
+The clean-clone run of runs/ci_run.txt (commit ecd9792, with the
+cross-coupled pair on a fifth of the stage current) was made on 8 cores
+with an empty HOME under
 
     /usr/bin/time -v bash .ci/run
 
-which gave 335 CPU minutes and 49.1 minutes of wall time for the whole
+which gave 353 CPU minutes and 50.7 minutes of wall time for the whole
 of it: pytest, the layout script and its extraction, both configurations
 and their fault reruns. The table was then made by
 
@@ -15,23 +15,28 @@ and their fault reruns. The table was then made by
 which takes each run folder's time from its first written file to its
 last. Every run is one ngspice thread and the two configurations ran one
 after the other, so these stand for CPU minutes. The fault reruns (about
-4 minutes) are not in the table.
+5 minutes) are not in the table.
 
 ```
 bench                     runs  mean min  max min  sum min
-prescaler/bank               5      5.82     6.35     29.1
-prescaler/bias               5      0.27     0.30      1.4
-prescaler/calibration        5      2.72     3.73     13.6
-prescaler/lock              54      4.76     7.45    256.8
-prescaler/logic              1      0.06     0.06      0.1
-prescaler/stability          5      0.82     0.94      4.1
-prescaler/startup            5      5.67    10.75     28.3
-ring_core/core               5      1.14     1.22      5.7
-all                         85                       339.1
+prescaler/bank               5      5.65     6.47     28.2
+prescaler/bias               5      0.28     0.32      1.4
+prescaler/calibration        5      2.95     3.80     14.7
+prescaler/lock              54      4.21     7.16    227.5
+prescaler/logic              1      0.07     0.07      0.1
+prescaler/stability          5      8.66     9.54     43.3
+prescaler/startup            5      5.65    11.09     28.3
+ring_core/core               5      0.97     1.02      4.8
+all                         85                       348.3
 ```
 
-The extracted core costs about what the schematic did, because its
-parallel devices are merged (doc/notes/extracted_core_device_count.md).
+The stability deck now takes about 9 minutes a corner, against under 1
+before, because its ripple transient holds its step to 10 ps
+(doc/notes/stability_deck_extracted_core.md). The lock bench took 227.5
+minutes, against 256.8 in the run on commit 1964f4d (335 CPU minutes
+and 49.1 minutes of wall time in all). The extracted core costs about
+what the schematic did, because its parallel devices are merged
+(doc/notes/extracted_core_device_count.md).
 The ten mismatch runs take about half a minute more each, for their bias
 run inside the prescaler (doc/notes/bias_settle_mismatch_draws.md). The
 run before, on the schematic core (commit 2806d19), gave 336 CPU minutes
@@ -44,8 +49,8 @@ lock bench, so a run's CPU time moves by about a tenth from one run to
 the next on this machine.
 
 The budget of a whole run is about 200 CPU minutes, so the clean-clone
-run is about two thirds over it. The lock bench takes almost three
-quarters of it. A
+run is about three quarters over it. The lock bench takes about two
+thirds of it. A
 lock run is one sweep of eight codes (100 ns of lead-in, then two
 reference cycles of settling and a 10 ns window a code, 347 ns in all)
 and one lock transient (15 ns before inj_en, then room for 103 output

@@ -1,16 +1,16 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked at exactly fin/4 at 2.45 GHz, typical corner | at most 10 | 1.733 | deg | tt amp=0.4 fin=2450000000.0 | 1.733 | 1.733 | met on the schematic |
+| Locked at exactly fin/4 at 2.45 GHz, typical corner | at most 10 | 1.117 | deg | tt amp=0.4 fin=2450000000.0 | 1.117 | 1.117 | met on the schematic |
 | Locked at exactly fin/4 after a search on the model, 2.35, 2.45 and 2.55 GHz | at most 10 |  | deg |  |  |  | not measured |
-| Holds lock at 2.42 and 2.48 GHz with the 2.45 GHz code | at most 10 | 1083.8 | deg | ff_cold amp=0.4 fcal=2450000000.0 fin=2480000000.0 | 0.912 | 1083.8 | missed on the schematic |
-| Locks with 200 mV peak per phase at 2.45 GHz | at most 10 | 8.158 | deg | ss_hot_hicap amp=0.2 fin=2450000000.0 | 1.06 | 8.158 | met on the schematic |
-| Output duty cycle into 20 fF | at least 45, at most 55 | 47.483 | % | ff_cold amp=0.4 fin=2450000000.0 | 47.483 | 48.341 | met on the schematic |
-| Supply current after calibration, locked at 2.45 GHz | at most 5 | 2.6772 | mA | tt amp=0.4 fin=2450000000.0 | 2.6772 | 2.6772 | met on the schematic |
-| Locked at 2.45 GHz over mismatch samples | at most 10 | 10.645 | deg | tt amp=0.4 fin=2450000000.0 sample 3 | 0.948 | 10.645 | missed on the schematic |
-| Output duty cycle over mismatch samples | at least 45, at most 55 | 46.247 | % | tt amp=0.4 fin=2450000000.0 sample 6 | 46.247 | 49.134 | met on the schematic |
-| Largest step of the free-running frequency between adjacent codes | at most 1.3 | 1.1932 | % | ff_cold | 0.82 | 1.1932 | met on the schematic |
-| Free-running frequency span, code 0 over code 63 | at least 1.6 | 1.4309 |  | ss_hot | 1.4309 | 1.7237 | missed on the schematic |
-| Phase margin of every feedback loop | at least 60 | 75.847 | deg | ss_cold | 75.847 | 81.982 | met on the schematic |
+| Holds lock at 2.42 and 2.48 GHz with the 2.45 GHz code | at most 10 | 10.147 | deg | ss_hot_hicap amp=0.4 fcal=2450000000.0 fin=2480000000.0 | 0.741 | 10.147 | missed on the schematic |
+| Locks with 200 mV peak per phase at 2.45 GHz | at most 10 | 5.91 | deg | ss_hot_hicap amp=0.2 fin=2450000000.0 | 0.814 | 5.91 | met on the schematic |
+| Output duty cycle into 20 fF | at least 45, at most 55 | 48.029 | % | ss_hot amp=0.4 fin=2450000000.0 | 48.029 | 49.007 | met on the schematic |
+| Supply current after calibration, locked at 2.45 GHz | at most 5 | 2.7983 | mA | tt amp=0.4 fin=2450000000.0 | 2.7983 | 2.7983 | met on the schematic |
+| Locked at 2.45 GHz over mismatch samples | at most 10 | 4.433 | deg | tt amp=0.4 fin=2450000000.0 sample 3 | 0.895 | 4.433 | met on the schematic |
+| Output duty cycle over mismatch samples | at least 45, at most 55 | 46.837 | % | tt amp=0.4 fin=2450000000.0 sample 6 | 46.837 | 49.338 | met on the schematic |
+| Largest step of the free-running frequency between adjacent codes | at most 1.3 | 1.2192 | % | ff_cold | 0.8305 | 1.2192 | met on the schematic |
+| Free-running frequency span, code 0 over code 63 | at least 1.6 | 1.4364 |  | ss_hot | 1.4364 | 1.7338 | missed on the schematic |
+| Phase margin of every feedback loop | at least 60 | 75.845 | deg | ss_cold | 75.845 | 81.982 | met on the schematic |
 | Self-biased blocks settled and ring running after power-up | at most 2 |  | us |  |  |  | not measured |
 | Residual after calibration, model driven by the logic | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Search done after reset release, model driven by the logic | at most 5 |  | us |  |  |  | not measured |
@@ -21,12 +21,12 @@
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration yield over 1000 model draws of process and mismatch | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Lock at 2.352 and 2.548 GHz with the 2.45 GHz code (±4%) | at most 10 | 3392.5 | deg | ff_cold amp=0.4 fcal=2450000000.0 fin=2548000000.0 | 0.768 | 3392.5 | missed on the schematic (stretch) |
+| Lock at 2.352 and 2.548 GHz with the 2.45 GHz code (±4%) | at most 10 | 2379.9 | deg | ff_cold amp=0.4 fcal=2450000000.0 fin=2548000000.0 | 0.703 | 2379.9 | missed on the schematic (stretch) |
 | Locked at 2.45 GHz with the code found at the other temperature extreme | at most 10 |  | deg |  |  |  | not measured |
-| Swing held by the replica bias, 400 mV within 15% | at least 340, at most 460 | 448.7 | mV | ss_cold | 356.66 | 448.7 | met on the schematic |
+| Swing held by the replica bias, 400 mV within 15% | at least 340, at most 460 | 448.54 | mV | ss_cold | 356.49 | 448.54 | met on the schematic |
 
 Drawn ring core (signoff/ring_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bank span of the drawn ring core alone, code 0 over code 63 | at least 1.6 | 1.425 |  | ss_hot | 1.425 | 1.7139 | missed |
+| Bank span of the drawn ring core alone, code 0 over code 63 | at least 1.6 | 1.4308 |  | ss_hot | 1.4308 | 1.7252 | missed |

@@ -73,8 +73,9 @@ With attempt 5 at ss_hot_hicap the replica loop ran out of range, so the
 held swing was 387 mV against a 350 mV reference and the bank bench
 found code 63 too slow for its window (doc/notes/replica_headroom_ss_hot_hicap.md).
 Commit e15c260 keeps attempt 5's stage with 3.5 um load fingers in the
-ring and the replica, which holds the loop in range. The whole sign-off
-run on it (runs/ci_table.md) gives, on the extracted core:
+ring and the replica, which holds the loop in range. The clean-clone
+sign-off run of commit ecd9792, whose circuits are those of e15c260
+(runs/ci_table.md), gives on the extracted core:
 
 | Row | Figure |
 |---|---|

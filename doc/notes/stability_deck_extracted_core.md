@@ -32,4 +32,5 @@ joined in pairs. The ripple transient raises gmin to 1e-10 and holds its
 step to 10 ps. All five corners then ran, with margins of 75.8 to 82.0
 deg as before (the deck of commit e15c260 run by hand with ngspice from
 the run folders of `signoff sim signoff/prescaler.toml stability`). The
-deck now takes about 5 CPU minutes a corner, against under 1.
+deck now takes about 9 CPU minutes a corner, against under 1
+(runs/ci_cpu_minutes.md).
