@@ -56,8 +56,8 @@ def main(argv):
         parser.error(f"--cross-count must be 1 or more, not {args.cross_count}")
 
     out = []
-    found = {"cross_tail": 0, "tail": 0, "inject": 0, "load": 0}
     expected = {"cross_tail": STAGES, "tail": STAGES, "inject": STAGES, "load": 2 * STAGES}
+    found = dict.fromkeys(expected, 0)
     for line in Path(args.merged).read_text().splitlines():
         tokens = line.split()
         kind = role(tokens)
