@@ -19,8 +19,9 @@ ibiasx  0 ibias_x  20u
 * ----------------------------------------------------------------------
 
 * The reference lies outside the loop and has no operating point of its
-* own, so vref is a source set to the level that the full bias settles at.
-vrefdc  vref_dc 0  {vdd-0.4}
+* own, so vref is a source at the swing that the plate reference holds.
+* The bias bench measures the reference's ripple.
+vrefdc  vref_dc 0  {vdd-swing_ref}
 
 xmirror     0 ibias_ac vbn_ac                         replica_bias_mirror
 xstage      vdd 0 vbn_ac vbp_ac ret_replica           replica_bias_stage
@@ -57,7 +58,11 @@ xlimit_a    vdd 0 ret_buffer buf_a                    input_buffer_limiter
 xbuf_b      vdd 0 vbn_x in_b buf_b                    input_buffer
 xbuf_c      vdd 0 vbn_x in_c buf_c                    input_buffer
 xexchange   vdd 0 buf_a buf_b buf_c vdd vbn_x inject_1 inject_2 inject_3 phase_exchange
-xmirror_x   0 ibias_x vbn_x                           replica_bias_mirror
+
+* The buffers and the exchange take vbn from replica_bias itself, held
+* with its reference stopped, where its clamp sets vref.
+vref_held   ref_held 0 0
+xbias_x     vdd 0 ibias_x ref_held vbn_x vbp_x        replica_bias
 
 * injection devices, sized as xinject in ring_core_stage
 vdrain_x    inject_drain 0 {vdd-0.85}
@@ -73,8 +78,7 @@ xinject_3   inject_drain inject_3 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.4
 * and its bias network, with the other five loops closed. The three
 * converters share one ring_core, biased by a replica loop that holds the
 * settled vref. The two outputs of each stage are joined, which holds the
-* ring at its balanced operating point and keeps it from oscillating in
-* the ripple transient.
+* ring at its balanced operating point.
 xmirror_c   0 ibias_c vbn_c                            replica_bias_mirror
 ibiasc      0 ibias_c 20u
 xstage_c    vdd 0 vbn_c vbp_c replica_c                replica_bias_stage
@@ -147,60 +151,17 @@ rpknown4  buf_known4 ret_known4 1k
 cpknown4  ret_known4 0 {1/(twopi*10e6*1k)}
 
 * ----------------------------------------------------------------------
-* Full bias for the ripple
-* ----------------------------------------------------------------------
-
-vref    ref_src 0  pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
-rref    ref_src ref 50
-xdut    vdd 0 ibias ref vbn vbp  replica_bias
-
-xring   vdd 0 vbn vbp vbn vbn vbn 0 0 0 0 0 0 vdd
-+       ring_dc1 ring_dc1 ring_dc2 ring_dc2 ring_dc3 ring_dc3 ring_core
-
-* ----------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------
 
 .include swing_reference.spice
-.ic v(xdut.xreference.switched)={vdd-swing_ref} v(xdut.vref)={vdd-swing_ref}
-.ic v(xdut.replica)={vdd-swing_ref} v(vbp)=0.4 v(xdut.xreference.alive)={vdd}
 
 .control
 
-* ripple at the amplifier input with the reference running
-* The replica break is shorted and the other injection capacitors are made
-* small, so that the opened loops hold still. The transient uses Gear
-* integration because trapezoidal steps crawl on the stiff break elements.
-* A 1 TOhm shunt on every node keeps the extracted core's nets that only
-* capacitors reach from stopping the transient with "timestep too small".
-* With the ring's own devices on vbp and vbn the first picoseconds still
-* stopped it at some corners, at the converter breaks or the reference
-* source, until gmin was raised to 1e-10 and the step held to 10 ps.
-alter lbreak  = 1n
-alter cbuffer = 1f
-alter cconv_p = 1f
-alter cconv_n = 1f
-option method=gear rshunt=1e12 gmin=1e-10
-save v(xdut.vref) v(xdut.replica)
-tran 100p 800n 0 10p
-option method=trap
-meas tran vref_hi  max v(xdut.vref)    from=789.6n to=800n
-meas tran vref_lo  min v(xdut.vref)    from=789.6n to=800n
-meas tran vref_avg avg v(xdut.vref)    from=789.6n to=800n
-meas tran rep_avg  avg v(xdut.replica) from=789.6n to=800n
-if abs(rep_avg - vref_avg) > 0.03
-  echo "ERROR: replica not at vref in the ripple run"
-  quit 1
-end
-let ripple_mv = 1e3*(vref_hi - vref_lo)
-set ripple = "$&ripple_mv"
-
 * operating points with the loops closed through the breaks
-alter vrefdc dc = $&vref_avg
-alter lbreak  = 1e6
-alter cbuffer = 1
-alter cconv_p = 1
-alter cconv_n = 1
+* A 1 TOhm shunt on every node gives the extracted core's nets that only
+* capacitors reach an operating point.
+option rshunt=1e12
 save all
 op
 let vdd_op = v(vdd)
@@ -335,7 +296,6 @@ echo "fu_buffer_mhz = $&fu_buffer"
 echo "pm_converter_deg = $&pm_converter"
 echo "fu_converter_p_mhz = $&fu_converter_p"
 echo "fu_converter_n_mhz = $&fu_converter_n"
-echo "ripple_mv = $ripple"
 echo "phase_margin_deg = $&worst"
 .endc
 

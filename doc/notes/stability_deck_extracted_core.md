@@ -34,3 +34,12 @@ deg as before (the deck of commit e15c260 run by hand with ngspice from
 the run folders of `signoff sim signoff/prescaler.toml stability`). The
 deck now takes about 9 CPU minutes a corner, against under 1
 (runs/ci_cpu_minutes.md).
+
+The ripple transient then left the deck, because the bias bench measures
+the reference's ripple with the whole replica_bias. The replica loop's
+vref is the plate reference's estimated swing below vdd, the buffers and
+the exchange take vbn from replica_bias with its reference stopped, and
+the operating point keeps the 1 TOhm shunt. The margins moved by at most
+0.003 deg at the five corners (75.84 to 81.98 deg) and a corner takes
+about 10 s (`signoff sim signoff/prescaler.toml stability --corner C`
+for each corner).
