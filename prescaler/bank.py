@@ -56,42 +56,6 @@ def near_sixth(codes, frequencies, fin, margin=SIXTH_MARGIN):
 
 
 # ----------------------------------------------------------------------
-# Period model 1/f0 = t0 + sum b_k bit_k
-# ----------------------------------------------------------------------
-
-def fit_periods(codes, frequencies):
-    """Least-squares t0 and b_k from measured free-running frequencies."""
-    codes = list(codes)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if len(codes) != frequencies.size:
-        raise MeasureError("codes and frequencies differ in length")
-    if np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise MeasureError("a swept frequency is missing or not positive")
-    design = np.array([np.concatenate(([1.0], bits(c))) for c in codes])
-    if np.linalg.matrix_rank(design) < BITS + 1:
-        raise MeasureError("swept codes do not set every bit apart")
-    coefficients, *_ = np.linalg.lstsq(design, 1.0 / frequencies, rcond=None)
-    return coefficients
-
-
-def periods(coefficients):
-    """Period of every code from the fitted coefficients."""
-    coefficients = np.asarray(coefficients, dtype=float)
-    table = np.array([coefficients[0] + coefficients[1:] @ bits(c)
-                      for c in range(CODES)])
-    if np.any(table <= 0):
-        raise MeasureError("fitted period is not positive")
-    return table
-
-
-def fit_error_pct(codes, frequencies, coefficients):
-    """Largest error of the fit at the swept codes, in percent of f0."""
-    table = periods(coefficients)
-    model = 1.0 / table[list(codes)]
-    return float(np.max(np.abs(model / np.asarray(frequencies) - 1.0)) * 100.0)
-
-
-# ----------------------------------------------------------------------
 # Step and span
 # ----------------------------------------------------------------------
 

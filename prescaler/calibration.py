@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import bank, decks, search, spice
+from . import bank, decks, model, search, spice
 from .lock import SEGMENT
 from .measure import MeasureError
 
@@ -21,7 +21,7 @@ def main():
     amp = spice.parameter("amp", 0.4)
 
     frequencies = decks.sweep(env, bank.SWEEP_CODES, drive, amp, SEGMENT)
-    table = bank.periods(bank.fit_periods(bank.SWEEP_CODES, frequencies))
+    table = model.fit_bank(bank.SWEEP_CODES, frequencies).periods()
 
     for fin in BAND:
         result = search.run_search(table, search.target_for(fin), env["workdir"] / "search")

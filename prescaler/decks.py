@@ -304,6 +304,7 @@ def lock(env, code, fin, amp, enable=15e-9, name="lock"):
     first = edges[measure.FIRST_EDGE - 1]
     last = edges[measure.LAST_EDGE - 1]
     return {
+        "edges": edges,
         "drift_deg": measure.drift_deg(rise, enable_mid, fin),
         "ratio": measure.output_ratio(rise, enable_mid, fin),
         "duty_pct": measure.duty_pct(rise, fall, first, last),

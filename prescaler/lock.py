@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from . import bank, decks, search, spice
+from . import bank, decks, model, search, spice
 from .measure import MeasureError
 
 # Measured window of each swept code, after it has settled
@@ -17,8 +17,7 @@ def calibrate(env, fcal, amp):
     *_, stop = bank.schedule(bank.SWEEP_CODES, decks.SWEEP_LEAD_IN, decks.CODE_SETTLE,
                              SEGMENT)[-1]
     env["bias"] = decks.running_bias(env, stop)
-    coefficients = bank.fit_periods(bank.SWEEP_CODES, frequencies)
-    table = bank.periods(coefficients)
+    table = model.fit_bank(bank.SWEEP_CODES, frequencies).periods()
     result = search.run_search(table, search.target_for(fcal), env["workdir"] / "search")
     if not result.done:
         raise MeasureError("the calibrator did not finish its search")

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import bank, decks, lock, spice
+from . import bank, decks, lock, model, spice
 from .measure import MeasureError
 
 # A code this far above fin/4 by the bank fit, counted over a window long
@@ -32,7 +32,7 @@ def main():
     amp = spice.parameter("amp", 0.4)
 
     frequencies = decks.sweep(env, bank.SWEEP_CODES, fin, amp, lock.SEGMENT)
-    table = bank.periods(bank.fit_periods(bank.SWEEP_CODES, frequencies))
+    table = model.fit_bank(bank.SWEEP_CODES, frequencies).periods()
     code = nearest_code(table, fin)
     driven = decks.sweep(env, [code], fin, amp, WINDOW, name="driven")[0]
     quiet = decks.sweep(env, [code], fin, 0.0, WINDOW, name="quiet")[0]

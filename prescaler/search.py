@@ -98,14 +98,15 @@ def rtl_sources():
     return sources
 
 
-def compile_bench(bench, workdir, name):
+def compile_bench(bench, workdir, name, ring_model=True):
     """Compile the RTL, the ring model and one testbench into workdir.
 
     The binary is reused while the sources are unchanged, so repeated runs
-    in one folder compile once.
+    in one folder compile once. A testbench with a ring of its own leaves
+    out the ring model.
     """
     require_tools("iverilog", "vvp")
-    sources = rtl_sources() + [ROOT / RING_MODEL, ROOT / bench]
+    sources = rtl_sources() + ([ROOT / RING_MODEL] if ring_model else []) + [ROOT / bench]
     for source in sources:
         if not source.is_file():
             raise LogicError(f"missing source {source}")

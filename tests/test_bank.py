@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from prescaler import bank
+from prescaler import bank, model
 from prescaler.measure import MeasureError
 
 T0 = 1 / 760e6
@@ -18,29 +18,35 @@ def true_period(code):
 
 def test_fit_recovers_weights():
     frequencies = [1 / true_period(c) for c in bank.SWEEP_CODES]
-    coefficients = bank.fit_periods(bank.SWEEP_CODES, frequencies)
-    assert coefficients[0] == pytest.approx(T0, rel=1e-9)
-    assert coefficients[1:] == pytest.approx(WEIGHTS, rel=1e-6)
-    table = bank.periods(coefficients)
+    fit = model.fit_bank(bank.SWEEP_CODES, frequencies)
+    assert fit.t0 == pytest.approx(T0, rel=1e-9)
+    assert fit.steps == pytest.approx(WEIGHTS, rel=1e-6)
+    table = fit.periods()
     assert table[21] == pytest.approx(true_period(21), rel=1e-9)
 
 
 def test_fit_keeps_unequal_bits_apart():
     weights = WEIGHTS.copy()
-    weights[3] *= 1.2
+    weights[3] *= 1.1
     frequencies = [1 / (T0 + weights @ bank.bits(c)) for c in bank.SWEEP_CODES]
-    table = bank.periods(bank.fit_periods(bank.SWEEP_CODES, frequencies))
+    table = model.fit_bank(bank.SWEEP_CODES, frequencies).periods()
     assert table[8] - T0 == pytest.approx(weights[3], rel=1e-6)
     assert table[4] - T0 == pytest.approx(weights[2], rel=1e-6)
+
+    # With bit 3 a fifth large, code 31 runs below code 32
+    weights[3] *= 1.2 / 1.1
+    frequencies = [1 / (T0 + weights @ bank.bits(c)) for c in bank.SWEEP_CODES]
+    with pytest.raises(MeasureError, match="monotonic"):
+        model.fit_bank(bank.SWEEP_CODES, frequencies)
 
 
 def test_fit_rejects_bad_sweep():
     with pytest.raises(MeasureError):
-        bank.fit_periods([0, 1, 2], [7e8, 6.9e8, 6.8e8])
+        model.fit_bank([0, 1, 2], [7e8, 6.9e8, 6.8e8])
     with pytest.raises(MeasureError):
-        bank.fit_periods(bank.SWEEP_CODES, [7e8] * 7 + [np.nan])
+        model.fit_bank(bank.SWEEP_CODES, [7e8] * 7 + [np.nan])
     with pytest.raises(MeasureError):
-        bank.fit_periods(bank.SWEEP_CODES, [7e8] * 7)
+        model.fit_bank(bank.SWEEP_CODES, [7e8] * 7)
 
 
 def test_step_and_span():
@@ -75,9 +81,9 @@ def test_non_monotonic_bank_fails():
 # ----------------------------------------------------------------------
 
 def test_sweep_codes_set_every_bit_apart():
-    coefficients = bank.fit_periods(
+    fit = model.fit_bank(
         bank.SWEEP_CODES, [1 / true_period(c) for c in bank.SWEEP_CODES])
-    assert coefficients[1:] == pytest.approx(WEIGHTS, rel=1e-6)
+    assert fit.steps == pytest.approx(WEIGHTS, rel=1e-6)
     assert 63 not in bank.SWEEP_CODES
 
 
