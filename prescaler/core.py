@@ -19,12 +19,15 @@ SAVES = ("v(out3_p)", "v(out3_n)")
 # Decks
 # ----------------------------------------------------------------------
 
-def sweep_deck(env, bias, schedule, stop):
+# Blocks that the core's own configuration simulates as schematics
+NEIGHBOURS = ("spice/replica_bias.spice", "spice/cml_to_cmos.spice", "spice/phase_exchange.spice")
+
+
+def sweep_deck(env, bias, schedule, stop, saves=SAVES, neighbours=NEIGHBOURS):
     vdd = env["vdd"]
     lines = [
         "* Ring core code sweep",
-        spice.include_lines(env, "spice/replica_bias.spice", "spice/cml_to_cmos.spice",
-                            "spice/phase_exchange.spice", "bench/supply.spice"),
+        spice.include_lines(env, *neighbours, "bench/supply.spice"),
         "",
         "* Bias and tail-gate network, inputs quiet",
         "xbias     vdd 0 ibias ref vbn vbp replica_bias",
@@ -49,7 +52,7 @@ def sweep_deck(env, bias, schedule, stop):
         # about a third. Against a 50 ps step they lower f0 by about 0.4% and
         # move each code step by under 0.03% of f0.
         ".options abstol=1e-9 vntol=1e-5 chgtol=1e-14 reltol=2e-3 klu",
-        *spice.transient(SAVES, "10p", stop, "80p", "wave.txt"),
+        *spice.transient(list(saves), "10p", stop, "80p", "wave.txt"),
     ]
     return "\n".join(lines)
 
@@ -58,13 +61,25 @@ def sweep_deck(env, bias, schedule, stop):
 # Sweep
 # ----------------------------------------------------------------------
 
-def sweep(env, codes):
-    """Free-running frequency of each code, each settled two reference cycles first."""
-    bias = decks.settle_bias(env, ["spice/replica_bias.spice"])
-    schedule = [(0.0 if i == 0 else LEAD_IN + i * SEGMENT, code) for i, code in enumerate(codes)]
-    stop = LEAD_IN + len(codes) * SEGMENT
-    spice.run(sweep_deck(env, bias, schedule, stop), env["workdir"], "core")
-    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *SAVES])
+def sweep(env, codes, running=None, neighbours=NEIGHBOURS, lead_in=LEAD_IN):
+    """Free-running frequency of each code, each settled two reference cycles first.
+
+    With running, a dictionary, it receives the bias nodes at the last
+    reference cycle start of the run, the state of the running ring.
+    neighbours are the schematics that the netlist of the run lacks.
+    """
+    bias = decks.settle_bias(env, [f for f in neighbours if "replica_bias" in f])
+    schedule = [(0.0 if i == 0 else lead_in + i * SEGMENT, code) for i, code in enumerate(codes)]
+    stop = lead_in + len(codes) * SEGMENT
+    bias_saves = [f"v({node})" for node in bias] if running is not None else []
+    spice.run(sweep_deck(env, bias, schedule, stop, SAVES + tuple(bias_saves), neighbours),
+              env["workdir"], "core")
+    wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *SAVES, *bias_saves])
+    if running is not None:
+        time = decks.whole_cycle(stop)
+        distinct = np.concatenate(([True], np.diff(wave["time"]) > 0))
+        for node, column in zip(bias, bias_saves):
+            running[node] = float(np.interp(time, wave["time"][distinct], wave[column][distinct]))
 
     # wrdata prints nine digits, so two close time points can print alike
     distinct = np.concatenate(([True], np.diff(wave["time"]) != 0))
@@ -72,7 +87,7 @@ def sweep(env, codes):
     rise = measure.crossings(time, swing, 0.0, "rise")
     result = []
     for i, _ in enumerate(codes):
-        start = LEAD_IN + i * SEGMENT + SETTLE
+        start = lead_in + i * SEGMENT + SETTLE
         result.append(measure.frequency(rise, start, start + WINDOW, minimum=2))
     return np.array(result)
 

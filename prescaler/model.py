@@ -204,16 +204,18 @@ def cycle_points(edges, fin, first=1, last=None):
     return 0.5 * (e[1:] + e[:-1]), np.diff(e), 1.0 / np.diff(times)
 
 
-def cycle_periods(parameters, start, fin, substeps=8):
-    """Period of each output cycle from its starting e, for f_ring = A + B sin + C cos.
+def cycle_periods(parameters, start, fin, drift, substeps=8):
+    """Period of each output cycle from its starting e.
 
-    Over one ring cycle dt/dpsi = 1 / f_ring(e) and de/dpsi = fin / f_ring(e) - 4,
-    integrated by RK4 in the ring phase psi.
+    f_ring = A + D d + B sin 2 pi e + C cos 2 pi e, where d is each cycle's
+    drift coordinate. Over one ring cycle dt/dpsi = 1 / f_ring(e) and
+    de/dpsi = fin / f_ring(e) - 4, integrated by RK4 in the ring phase psi.
     """
-    centre, b, c = parameters
+    centre, slope_drift, b, c = parameters
+    level = centre + slope_drift * drift
 
     def slope(e):
-        rate = 1.0 / (centre + b * np.sin(2 * np.pi * e) + c * np.cos(2 * np.pi * e))
+        rate = 1.0 / (level + b * np.sin(2 * np.pi * e) + c * np.cos(2 * np.pi * e))
         return rate, fin * rate - RATIO
 
     e = np.array(start, dtype=float)
@@ -230,9 +232,10 @@ def cycle_periods(parameters, start, fin, substeps=8):
 
 
 FIT_ITERATIONS = 30
+REFERENCE_EDGE = 81
 
 
-def fit_lock(runs, f0):
+def fit_lock(runs, f0, reference_edge=REFERENCE_EDGE):
     """f_L, delta and c from output cycles of one or more runs at one drive.
 
     Each run is (edges, fin, first, last): the output edges after inj_en,
@@ -240,22 +243,27 @@ def fit_lock(runs, f0):
     cycle is integrated from its measured starting e (cycle_periods), and
     A = f0 + delta, B = f_L cos 2 pi c and C = -f_L sin 2 pi c are fitted to
     the measured periods by Gauss-Newton from a start that takes each
-    cycle's mean frequency at its midpoint. The phases must spread over
-    the circle, as they do while a ring slips, or f_L and delta cannot be
-    told apart, and the fit fails.
+    cycle's mean frequency at its midpoint. The ring's own frequency may
+    drift along a run while its bias settles, so A carries a slope in the
+    edge index, and delta is taken at reference_edge, the middle of the
+    drift window of the lock figures. The phases must spread over the
+    circle, as they do while a ring slips, or f_L and delta cannot be told
+    apart, and the fit fails.
     """
-    starts, fins, phases, periods = [], [], [], []
+    starts, fins, drifts, phases, periods = [], [], [], [], []
     for edges, fin, first, last in runs:
         phase, _, frequency = cycle_points(edges, fin, first, last)
         e = excess_phase(np.asarray(edges, dtype=float), fin)[first - 1:last - 1]
         starts.append(e)
         fins.append(np.full(e.size, float(fin)))
+        drifts.append((np.arange(first, last) - reference_edge) / 64.0)
         phases.append(phase)
         periods.append(1.0 / frequency)
     if not phases:
         raise MeasureError("no runs to fit")
     start = np.concatenate(starts)
     fin = np.concatenate(fins)
+    drift = np.concatenate(drifts)
     phase = np.concatenate(phases)
     period = np.concatenate(periods)
     if phase.size < FIT_POINTS:
@@ -268,18 +276,19 @@ def fit_lock(runs, f0):
                            f"{FIT_SPREAD} needed to tell f_L from delta")
 
     # starting point
-    design = np.column_stack((np.ones_like(angle), np.sin(angle), np.cos(angle)))
+    design = np.column_stack((np.ones_like(angle), drift, np.sin(angle), np.cos(angle)))
     parameters, *_ = np.linalg.lstsq(design, 1.0 / period, rcond=None)
 
     # Gauss-Newton on the integrated periods
     scale = parameters[0]
     for _ in range(FIT_ITERATIONS):
-        residual = cycle_periods(parameters, start, fin) - period
-        jacobian = np.empty((period.size, 3))
-        for j in range(3):
+        residual = cycle_periods(parameters, start, fin, drift) - period
+        jacobian = np.empty((period.size, parameters.size))
+        for j in range(parameters.size):
             nudged = parameters.copy()
             nudged[j] += 1e-6 * scale
-            jacobian[:, j] = (cycle_periods(nudged, start, fin) - period - residual) / (1e-6 * scale)
+            jacobian[:, j] = (cycle_periods(nudged, start, fin, drift) - period - residual) \
+                / (1e-6 * scale)
         step, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
         parameters = parameters + step
         if np.max(np.abs(step)) < 1e-9 * scale:
@@ -287,8 +296,8 @@ def fit_lock(runs, f0):
     else:
         raise MeasureError(f"the lock fit did not settle in {FIT_ITERATIONS} iterations")
 
-    centre, b, c = parameters
-    residual = cycle_periods(parameters, start, fin) - period
+    centre, slope_drift, b, c = parameters
+    residual = cycle_periods(parameters, start, fin, drift) - period
     lock = Lock(f0=f0, half=math.hypot(b, c), delta=centre - f0,
                 offset=math.atan2(-c, b) / (2 * np.pi))
     return lock, float(np.sqrt(np.mean((residual / period) ** 2)) * centre)

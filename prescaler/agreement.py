@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# agreement.py  Lock model against the transistors at 2.42 GHz
+# ----------------------------------------------------------------------
+
+import numpy as np
+
+from . import decks, lock, model, search, spice
+
+FCAL = 2.45e9
+FIN = 2.42e9
+HOLD = (2.42e9, 2.48e9)
+NOMINAL = 0.4
+LOW = 0.2
+
+# The fit runs the ring with the 2.45 GHz code this far above its own
+# frequency, outside the lock range at every corner, so that it slips and
+# its phase sweeps the whole Adler curve. At tt the ring first holds the
+# input for about 15 cycles while its bias recovers from the kick that
+# starts it, then slips steadily, so the fit takes the cycles from 30 on.
+SLIP = 0.05
+FIT_FIRST = 30
+
+
+def edges(env, code, fin, amp, name):
+    rise = decks.lock(env, code, fin, amp, name=name)["edges"]
+    np.savetxt(env["workdir"] / f"{name}_edges.txt", rise, fmt="%.6e")
+    return rise
+
+
+def fitted(env, code, f0, amp):
+    fin = 4 * f0 * (1 + SLIP)
+    slipping = edges(env, code, fin, amp, f"slip_{amp * 1000:.0f}")
+    fit, rms = model.fit_lock([(slipping, fin, FIT_FIRST, slipping.size)], f0)
+    print(f"# slip at {fin / 1e9:.4f} GHz, {amp * 1000:.0f} mV: f_L {fit.half / 1e6:.3f} MHz, "
+          f"delta {fit.delta / 1e6:+.3f} MHz, rms {rms / 1e3:.1f} kHz", flush=True)
+    return fit
+
+
+def main():
+    env = spice.environment()
+
+    # Calibration at 2.45 GHz
+    result, _, table = lock.calibrate(env, FCAL, NOMINAL)
+    f0 = 1.0 / table[result.code]
+    print(f"code = {result.code}")
+    print(f"f0_mhz = {f0 / 1e6:.3f}")
+
+    # Model
+    nominal = fitted(env, result.code, f0, NOMINAL)
+    low = fitted(env, result.code, f0, LOW)
+    low_edge, high_edge = nominal.edges()
+    print(f"f_lock_400_mhz = {nominal.half / 1e6:.3f}")
+    print(f"f_lock_200_mhz = {low.half / 1e6:.3f}")
+    print(f"delta_mhz = {nominal.delta / 1e6:.3f}")
+    print(f"delta_200_mhz = {low.delta / 1e6:.3f}")
+    print(f"lock_low_ghz = {low_edge / 1e9:.5f}")
+    print(f"lock_high_ghz = {high_edge / 1e9:.5f}")
+    print(f"injection_ratio_eq410 = {model.current_ratio(f0, nominal.half):.5f}")
+
+    # Transistors, locked at 2.45 and 2.42 GHz with the 2.45 GHz code
+    phase = {}
+    for fin in (FCAL, FIN):
+        locked = edges(env, result.code, fin, NOMINAL, f"lock_{fin / 1e6:.0f}")
+        phase[fin] = model.locked_phase_deg(locked, fin)
+        print(f"phase_{fin / 1e6:.0f}_deg = {phase[fin]:.3f}", flush=True)
+    print(f"model_phase_{FCAL / 1e6:.0f}_deg = {model.wrap_deg(nominal.phase_deg(FCAL)):.3f}")
+
+    transistors = model.wrap_deg(phase[FIN] - phase[FCAL])
+    predicted = nominal.shift_deg(FIN, FCAL)
+    print(f"shift_transistors_deg = {transistors:.3f}")
+    print(f"shift_model_deg = {predicted:.3f}")
+
+    # Margins to the lock edge, for information
+    for fin in HOLD:
+        print(f"margin_hold_{fin / 1e6:.0f}_pct = {nominal.margin_pct(fin):.2f}")
+    print(f"margin_sensitivity_pct = {low.margin_pct(FCAL):.2f}")
+
+    print(f"phase_error_deg = {abs(predicted - transistors):.3f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "agreement", search.LogicError)
