@@ -46,7 +46,7 @@ the plan and were checked here by simulation where a part exists. Rows
      - Serious
      - A 2 pF switched node and an RC low-pass near 2 MHz, with a clamp
        while ref is absent.
-     - startup at the five corners; ripple_mv of the stability bench.
+     - startup at the five corners; ripple_mv of the bias bench.
    * - 4
      - A binary two-bit ring counter misses 700 MHz at ss_n40C_1v60 by
        0.20 ns.
@@ -54,8 +54,9 @@ the plan and were checked here by simulation where a part exists. Rows
      - Two-bit Johnson counter with Q_N fed straight back, clock gating
        from the enable synchroniser, state decoded in the reference
        domain.
-     - flow_setup_slack and flow_hold_slack, pending until the flow
-       script is built.
+     - flow_violations, flow_setup_slack and flow_hold_slack (bench
+       flow, the logic through the stock sky130hd flow at ss_n40C_1v60
+       and ff_n40C_1v95 with a 5% derate).
    * - 5
      - Every transient re-simulated the bias start-up, about 265 CPU
        minutes a CI run.
@@ -63,7 +64,10 @@ the plan and were checked here by simulation where a part exists. Rows
      - Bias nodes start settled (one short run of replica_bias alone per
        bench run), the code sweep is one transient, only startup
        simulates power-up.
-     - The CPU minutes of each bench in runs/ci_cpu_minutes.md.
+     - The CPU minutes of each bench in runs/ci_cpu_minutes.md. Each
+       bench added to CI is timed at one corner first, and the stability
+       deck's ripple transient, which the bias bench also measures, was
+       taken out to pay for the model and flow benches (row 37).
    * - 6
      - The corner set missed the slowest ring and the worst headroom.
      - Serious
@@ -97,9 +101,12 @@ the plan and were checked here by simulation where a part exists. Rows
      - A ring just outside its lock range can drift under 10 degrees in
        32 cycles.
      - Moderate
-     - The window is the specification's. The model will report each
-       hold point's margin to the lock edge.
-     - Not covered yet: the agreement bench and the model are pending.
+     - The window is the specification's. The lock model
+       (prescaler/model.py) prints the margin to the lock edge of each
+       hold point and of the 200 mV point.
+     - margin_hold_2420_pct, margin_hold_2480_pct and
+       margin_sensitivity_pct of the agreement bench at tt, printed for
+       information beside model_agreement.
    * - 11
      - A search made at -40 C can leave the ring outside its lock range
        at 105 C, because no budget holds the drift of f0 at a fixed code.
@@ -123,7 +130,7 @@ the plan and were checked here by simulation where a part exists. Rows
      - Serious
      - The port table requires rst_n low until supply, ref and the
        inputs have been present for at least 2 us.
-     - The d_cosim run, pending.
+     - The d_cosim run (make cosim, runs/cosim.md).
    * - 14
      - Calibration in input order (A, B, C to tails 1, 2, 3) lines up the
        fin/2 pull. At 2.45 GHz the ring ran at 1225 MHz on every code
@@ -373,7 +380,31 @@ running the drawn core, the temperature rows and the pull run.
        stopped in its first picoseconds at some corners, and its
        stand-ins for the ring's loads and tails had the earlier sizes.
      - Minor
-     - The deck loads vbp and vbn with ring_core itself, and the ripple
-       transient runs with gmin at 1e-10 and a 10 ps step
-       (doc/notes/stability_deck_extracted_core.md).
+     - The deck loads vbp and vbn with ring_core itself. The ripple
+       transient first ran with gmin at 1e-10 and a 10 ps step, and was
+       then taken out (row 37, doc/notes/stability_deck_extracted_core.md).
      - stability.
+   * - 37
+     - A whole CI run took 51 minutes and 353 CPU minutes on one machine
+       and about 100 minutes and 690 CPU minutes on another, against
+       CI's stop at 120 minutes, before the model, flow and agreement
+       benches were added. The stability deck spent about 9 minutes a
+       corner on a ripple transient.
+     - Serious
+     - The ripple leaves the stability deck, whose operating point and
+       AC runs take about 10 s a corner with margins within 0.003 deg of
+       before. The bias bench keeps the ripple. The new benches are timed
+       at one corner before they join CI.
+     - runs/ci_cpu_minutes.md from the clean-clone run; cpu_budget in
+       signoff/pending while a run takes more than the specification's
+       aim.
+   * - 38
+     - The lock model could not be fitted from the pull-in of a locked
+       run, which lasts two or three output cycles, while the bias's
+       recovery from the ring's start moves the phase for 40 more.
+     - Moderate
+     - The model is fitted from a slipping run 5% above the ring's own
+       frequency, from its 30th cycle on, with a drift of the ring's
+       frequency along the run (doc/notes/lock_model_fit.md).
+     - model_agreement at tt; tests/test_model.py on synthetic Adler
+       data.
