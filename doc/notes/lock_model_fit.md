@@ -28,6 +28,5 @@ chirp bench's Adler fit near the centre of the range gives a half-range
 of about 3.2% (runs/lock_range_by_corner.md), half as wide again as the
 slip fit's 2.1%, so the ring's effective injection falls with the
 detuning and the model is taken no further than its 2.42 GHz figure and
-the margins it prints. The figures are from the extracted core, commit
-80d8eb0 with the agreement bench of the working tree, run folder
-/tmp/agr/a3 (not kept).
+the margins it prints. The figures are from the extracted core at tt
+(runs/agreement.md).
