@@ -2,8 +2,6 @@
 # agreement.py  Lock model against the transistors at 2.42 GHz
 # ----------------------------------------------------------------------
 
-import numpy as np
-
 from . import decks, lock, model, search, spice
 
 FCAL = 2.45e9
@@ -23,7 +21,7 @@ FIT_FIRST = 30
 
 def edges(env, code, fin, amp, name):
     rise = decks.lock(env, code, fin, amp, name=name)["edges"]
-    np.savetxt(env["workdir"] / f"{name}_edges.txt", rise, fmt="%.6e")
+    model.save_edges(env["workdir"] / f"{name}_edges.txt", rise)
     return rise
 
 

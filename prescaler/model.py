@@ -4,6 +4,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -150,6 +151,39 @@ def current_ratio(f0, half, phases=3, stages=3):
 # ----------------------------------------------------------------------
 # Fits from output edges
 # ----------------------------------------------------------------------
+
+EDGE_HEADER = "edge_time_s"
+
+
+def save_edges(path, edges):
+    """Output edge times, one a line under a header."""
+    edges = np.asarray(edges, dtype=float)
+    Path(path).write_text(EDGE_HEADER + "\n" + "".join(f"{t:.9e}\n" for t in edges))
+
+
+def load_edges(path):
+    """Output edge times written by save_edges, rejecting anything garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing edge file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != EDGE_HEADER:
+        raise MeasureError(f"{path} does not start with '{EDGE_HEADER}'")
+    edges = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 1:
+            raise MeasureError(f"{path} line {number}: one edge time expected, got {line!r}")
+        try:
+            edges.append(float(fields[0]))
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: {fields[0]!r} is not a time")
+    edges = np.array(edges)
+    if edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{path} holds fewer than two edges, a non-finite time or "
+                           f"times that do not rise")
+    return edges
+
 
 def excess_phase(edges, fin):
     """e_k = fin t_k - 4 k for the output edges k = 1, 2, ... after inj_en."""

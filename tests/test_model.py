@@ -196,3 +196,35 @@ def test_bank_fit_fails_on_a_sweep_that_rises():
     frequencies[[5, 6]] = frequencies[[6, 5]]
     with pytest.raises(MeasureError, match="monotonic"):
         model.fit_bank(bank.SWEEP_CODES, frequencies)
+
+
+# ----------------------------------------------------------------------
+# Edge files
+# ----------------------------------------------------------------------
+
+def test_edge_file_round_trip(tmp_path, pull_in):
+    fin, edges = pull_in
+    model.save_edges(tmp_path / "edges.txt", edges)
+    assert np.array_equal(model.load_edges(tmp_path / "edges.txt"),
+                          np.array([float(f"{t:.9e}") for t in edges]))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time clk_out\n1e-9 0.5\n2e-9 0.6\n",
+    "edge_time_s\n1e-9 0.5\n2e-9\n",
+    "edge_time_s\n1e-9\nnan\n3e-9\n",
+    "edge_time_s\n1e-9\n3e-9\n2e-9\n",
+    "edge_time_s\n1e-9\n",
+    "edge_time_s\n1e-9\n2e-9x\n",
+])
+def test_garbled_edge_files_fail(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model.load_edges(path)
+
+
+def test_missing_edge_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model.load_edges(tmp_path / "none.txt")
