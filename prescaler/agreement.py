@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from . import decks, lock, model, search, spice
+from .measure import MeasureError
 
 FCAL = 2.45e9
 FIN = 2.42e9
@@ -11,11 +12,12 @@ NOMINAL = 0.4
 LOW = 0.2
 
 # The fit runs the ring with the 2.45 GHz code this far above its own
-# frequency, outside the lock range at every corner, so that it slips and
-# its phase sweeps the whole Adler curve. At tt the ring first holds the
-# input for about 15 cycles while its bias recovers from the kick that
-# starts it, then slips steadily, so the fit takes the cycles from 30 on.
-SLIP = 0.05
+# frequency, outside the lock range, so that it slips and its phase sweeps
+# the whole Adler curve. A ring that holds the first input (ff_cold) is
+# run again at the next. At tt the ring first holds the input for about
+# 15 cycles while its bias recovers from the kick that starts it, then
+# slips steadily, so the fit takes the cycles from 30 on.
+SLIPS = (0.05, 0.09)
 FIT_FIRST = 30
 
 
@@ -26,12 +28,19 @@ def edges(env, code, fin, amp, name):
 
 
 def fitted(env, code, f0, amp):
-    fin = 4 * f0 * (1 + SLIP)
-    slipping = edges(env, code, fin, amp, f"slip_{amp * 1000:.0f}")
-    fit, rms = model.fit_lock([(slipping, fin, FIT_FIRST, slipping.size)], f0)
-    print(f"# slip at {fin / 1e9:.4f} GHz, {amp * 1000:.0f} mV: f_L {fit.half / 1e6:.3f} MHz, "
-          f"delta {fit.delta / 1e6:+.3f} MHz, rms {rms / 1e3:.1f} kHz", flush=True)
-    return fit
+    """Lock model at one drive from a slipping run of the prescaler."""
+    for slip in SLIPS:
+        fin = 4 * f0 * (1 + slip)
+        slipping = edges(env, code, fin, amp, f"slip_{amp * 1000:.0f}_{slip * 100:.0f}")
+        try:
+            fit, rms = model.fit_lock([(slipping, fin, FIT_FIRST, slipping.size)], f0)
+        except model.HeldError as error:
+            print(f"# held {fin / 1e9:.4f} GHz at {amp * 1000:.0f} mV: {error}", flush=True)
+            continue
+        print(f"# slip at {fin / 1e9:.4f} GHz, {amp * 1000:.0f} mV: f_L {fit.half / 1e6:.3f} MHz, "
+              f"delta {fit.delta / 1e6:+.3f} MHz, rms {rms / 1e3:.1f} kHz", flush=True)
+        return fit
+    raise MeasureError(f"the ring held every input up to {100 * SLIPS[-1]:.0f}% above f0")
 
 
 def main():

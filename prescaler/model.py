@@ -14,6 +14,10 @@ from .measure import MeasureError
 RATIO = 4
 
 
+class HeldError(MeasureError):
+    """The ring held the input, so its phase did not sweep the Adler curve."""
+
+
 # ----------------------------------------------------------------------
 # Free-running frequency against code
 #
@@ -306,8 +310,8 @@ def fit_lock(runs, f0, reference_edge=REFERENCE_EDGE):
     angle = 2 * np.pi * phase
     spread = 1.0 - math.hypot(np.mean(np.cos(angle)), np.mean(np.sin(angle)))
     if spread < FIT_SPREAD:
-        raise MeasureError(f"the cycles' phases spread by {spread:.3f}, at least "
-                           f"{FIT_SPREAD} needed to tell f_L from delta")
+        raise HeldError(f"the cycles' phases spread by {spread:.3f}, at least "
+                        f"{FIT_SPREAD} needed to tell f_L from delta")
 
     # starting point
     design = np.column_stack((np.ones_like(angle), drift, np.sin(angle), np.cos(angle)))

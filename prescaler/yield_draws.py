@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bank, core, decks, model, search, spice
+from . import agreement, bank, core, decks, model, search, spice
 from .measure import MeasureError
 
 DRAWS = 1000
@@ -19,13 +19,7 @@ FCAL = 2.45e9
 HOLD = (2.42e9, 2.48e9)
 RESIDUAL_PCT = 1.0
 
-# The slip run drives the prescaler this far above the ring's own
-# frequency at its code, outside the lock range, so that the ring slips
-# and its phase sweeps the whole Adler curve. The fit takes the cycles
-# from 30 on, after the ring's start (agreement.py).
-SLIP = 0.05
 AMP = 0.4
-FIT_FIRST = 30
 DRAW_BENCH = "bench/logic/tb_draws.sv"
 
 
@@ -64,11 +58,7 @@ def slip_fit(env, fitted, bias):
     """
     table = fitted.periods()
     code = int(np.argmin(np.abs(table * FCAL / 4 - 1.0)))
-    f0 = 1.0 / table[code]
-    fin = 4 * f0 * (1 + SLIP)
-    rise = decks.lock({**env, "bias": bias}, code, fin, AMP, name="slip")["edges"]
-    fit, _ = model.fit_lock([(rise, fin, FIT_FIRST, rise.size)], f0)
-    return code, fit
+    return code, agreement.fitted({**env, "bias": bias}, code, 1.0 / table[code], AMP)
 
 
 # ----------------------------------------------------------------------
