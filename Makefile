@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest layout extract signoff logic-reset lock-range clean
+.PHONY: lock test pytest layout extract signoff logic-reset lock-range cosim clean
 
 # Prescaler calibrated and locked at 2.45 GHz, typical corner
 lock: extract
@@ -39,6 +39,11 @@ signoff: extract
 # Lock range at one code over the five corners at 400 and 200 mV
 lock-range: extract
 	$(PYTHON) -m prescaler.lock_range_table build/lock_range
+
+# Whole prescaler from power-up with its logic in Icarus under d_cosim,
+# one to two hours of one core
+cosim: extract
+	signoff sim signoff/prescaler.toml cosim --corner tt --out build/cosim
 
 logic-reset:
 	$(PYTHON) -m prescaler.logic_reset
