@@ -1,0 +1,58 @@
+# Agreement bench at tt, and the planted coupling fault
+
+The agreement bench (prescaler/agreement.py) ran at tt on the extracted
+core with
+
+    signoff sim signoff/prescaler.toml agreement --corner tt -j 1 --samples 0
+
+on the working tree of commit 47cda4b, and the planted fault
+tests/faults/exchange_coupling_tenth.patch was run by
+
+    signoff run signoff/prescaler.toml --only faults -v -j 4
+
+on the tree of commit 1e8a4e9 with the configuration lines of 47cda4b,
+whose agreement bench then differed from 47cda4b only in that it had no
+second slip input (the ring slipped at the first at tt in both). That
+run was stopped once the fault's own run had printed its figures,
+because its clean reference also reruns every row of the lock bench.
+
+The model is fitted from a run 5% above four times the calibrated f0
+(2.566 GHz with code 21), from its 30th output cycle on
+(doc/notes/lock_model_fit.md). The table below gives the figures that the
+bench printed, from the model fitted on the transistors and from the
+transistors themselves.
+
+| Figure | Without the fault | With the fault |
+|---|---|---|
+| code, f0 | 21, 610.94 MHz | 20, 612.58 MHz |
+| f_L at 400 mV (model) | 13.14 MHz | 11.47 MHz |
+| f_L at 200 mV (model) | 13.39 MHz | 11.69 MHz |
+| delta at 400 mV (model) | -8.20 MHz | +1.80 MHz |
+| lock edges at 400 mV (model) | 2.358 to 2.464 GHz | 2.412 to 2.503 GHz |
+| I_in / I_osc by eq. 4.10 (model) | 0.0093 | 0.0081 |
+| locked phase at 2.45 GHz (transistors) | 55.4 deg | 16.9 deg |
+| locked phase at 2.42 GHz (transistors) | 25.1 deg | -19.7 deg |
+| shift at 2.42 GHz (transistors) | -30.3 deg | -36.6 deg |
+| shift at 2.42 GHz (model) | -38.0 deg | -45.4 deg |
+| phase_error_deg | 7.77 | 8.85 |
+| margin at 2.42 GHz (model) | 82.9% of f_L | 18.3% |
+| margin at 2.48 GHz (model) | -31.3% | 50.9% |
+| margin at 2.45 GHz, 200 mV (model) | 24.0% | 85.9% |
+
+model_agreement is met at tt (7.77 deg against 10). The fault is not
+caught: with tail 1 at about a tenth of its drive the lock range narrows
+by an eighth and its centre moves up by 10 MHz, and the model, fitted on
+the faulty prescaler, follows both, so its error grows by only 1.1 deg.
+
+The model puts 2.48 GHz 31% of f_L outside its lock range, while the
+transistors hold 2.48 GHz at tt with 2.98 deg of drift (runs/ci_table.md).
+The half-range fitted from the slipping ring is about two thirds of the
+3.2% that the chirp bench fits near the centre of the range, so the
+printed margins are pessimistic at tt.
+
+Earlier forms of the bench, run with the same command on working trees
+that were not committed, fitted from the third cycle on: with a constant
+ring frequency the error was 4.3 deg (f_L 16.7 MHz, delta -3.2 MHz, rms
+of 8.3 MHz per cycle), with the drift term 5.8 deg (14.4 MHz, -9.6 MHz,
+5.3 MHz rms). The first 15 cycles of that run were still held by the
+input, so those fits are not kept.
