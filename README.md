@@ -123,8 +123,9 @@ in signoff/pending. The clean-clone run took 353 CPU minutes, over the
 
 The tools below must be on the machine: `signoff` (the project's sign-off
 command), ngspice, Icarus Verilog (iverilog, vvp), Magic and Netgen,
-Python 3.10 or newer with NumPy and the klayout module, and the SKY130 PDK
-under $PDK_ROOT.
+Yosys, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME, Python
+3.10 or newer with NumPy and the klayout module, and the SKY130 PDK under
+$PDK_ROOT.
 
 The prescaler calibrated and locked at 2.45 GHz at the typical corner,
 printing its figures:
@@ -142,8 +143,23 @@ extracted netlist (`signoff extract`) with parallel devices merged
 both first. `make lock-range` runs the lock-range table over the five corners
 (17 to 30 CPU minutes a run, runs/lock_range_by_corner.md). `make test`
 installs pytest if it is missing. `.ci/run` installs what the tests use
-and calls `make test`. The plots in doc/plots are written by
-prescaler/plot_lock_phase.py and layout/plot_ring_core.py, which also
+and calls `make test`.
+
+`make cosim` simulates the whole prescaler from power-up on transistors
+(extracted core) with the SystemVerilog logic in ngspice's d_cosim under
+Icarus, at tt and 2.45 GHz, through reset, the search and the lock. It
+takes one to two hours of one core and is not part of CI. Its result is
+recorded in runs/cosim.md.
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd
+(flow/run_flow.sh, output in build/flow), with clk_ring at 700 MHz, ref
+at 96 MHz and a 5% derate at the ss_n40C_1v60 and ff_n40C_1v95 Liberty
+corners. The sign-off bench flow (`python3 -m prescaler.flow`) runs it
+and prints the routing and antenna violations and the worst setup and
+hold slack, each corner timed with its own Liberty alone.
+
+The plots in doc/plots are written by prescaler/plot_lock_phase.py,
+prescaler/plot_datasheet.py and layout/plot_ring_core.py, which also
 need matplotlib and the klayout module's layout view.
 
 ## 5. Sign-off
@@ -164,8 +180,9 @@ are not met or not built yet. signoff/pending lists every one of them.
 | layout/ | the ring core's layout script, its picture script and the merge of its extracted netlist |
 | rtl/ | calibrator, ring counter, clock gate and the logic top |
 | bench/ | block benches, stability and start-up decks, the logic testbenches |
-| prescaler/ | Python benches: lock, bank, calibration, core, lock range, drive shift, logic, and their measurements |
+| prescaler/ | the calibration and lock model (model.py), Python benches (lock, bank, calibration, agreement, yield, core, lock range, drive shift, pull, logic, flow, cosim), their measurements, the datasheet table and plot scripts |
+| flow/ | the logic's OpenROAD flow: configuration, constraints and run script |
 | tests/ | pytest tests, test cases and planted faults |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes and plots |
 | runs/ | recorded runs, each with the command that made it |
