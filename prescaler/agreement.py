@@ -2,6 +2,8 @@
 # agreement.py  Lock model against the transistors at 2.42 GHz
 # ----------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 from . import decks, lock, model, search, spice
 from .measure import MeasureError
 
@@ -22,7 +24,9 @@ FIT_FIRST = 30
 
 
 def edges(env, code, fin, amp, name):
-    rise = decks.lock(env, code, fin, amp, name=name)["edges"]
+    """Output edges of one lock run, in a folder of its own."""
+    run = {**env, "workdir": env["workdir"] / name}
+    rise = decks.lock(run, code, fin, amp, name=name)["edges"]
     model.save_edges(env["workdir"] / f"{name}_edges.txt", rise)
     return rise
 
@@ -52,9 +56,18 @@ def main():
     print(f"code = {result.code}")
     print(f"f0_mhz = {f0 / 1e6:.3f}")
 
+    # The four runs after the sweep start from the same state and share
+    # nothing, so they run side by side, one ngspice thread each, which
+    # shortens the bench's own time, the longest chain of a sign-off run.
+    with ThreadPoolExecutor(4) as pool:
+        nominal_job = pool.submit(fitted, env, result.code, f0, NOMINAL)
+        low_job = pool.submit(fitted, env, result.code, f0, LOW)
+        locked_jobs = {fin: pool.submit(edges, env, result.code, fin, NOMINAL,
+                                        f"lock_{fin / 1e6:.0f}") for fin in (FCAL, FIN)}
+        nominal, low = nominal_job.result(), low_job.result()
+        locked = {fin: job.result() for fin, job in locked_jobs.items()}
+
     # Model
-    nominal = fitted(env, result.code, f0, NOMINAL)
-    low = fitted(env, result.code, f0, LOW)
     low_edge, high_edge = nominal.edges()
     print(f"f_lock_400_mhz = {nominal.half / 1e6:.3f}")
     print(f"f_lock_200_mhz = {low.half / 1e6:.3f}")
@@ -67,9 +80,8 @@ def main():
     # Transistors, locked at 2.45 and 2.42 GHz with the 2.45 GHz code
     phase = {}
     for fin in (FCAL, FIN):
-        locked = edges(env, result.code, fin, NOMINAL, f"lock_{fin / 1e6:.0f}")
-        phase[fin] = model.locked_phase_deg(locked, fin)
-        print(f"phase_{fin / 1e6:.0f}_deg = {phase[fin]:.3f}", flush=True)
+        phase[fin] = model.locked_phase_deg(locked[fin], fin)
+        print(f"phase_{fin / 1e6:.0f}_deg = {phase[fin]:.3f}")
     print(f"model_phase_{FCAL / 1e6:.0f}_deg = {model.wrap_deg(nominal.phase_deg(FCAL)):.3f}")
 
     transistors = model.wrap_deg(phase[FIN] - phase[FCAL])

@@ -68,7 +68,7 @@ The ports of the prescaler and its logic are listed below.
 
 The table below gives the rows of the specification as the last whole
 sign-off run printed them (runs/ci_run.txt and runs/ci_table.md, made by
-`.ci/run` on a clean clone at commit ecd9792). Every prescaler figure
+`.ci/run` on a clean clone at commit 69ea395). Every prescaler figure
 comes from the extracted ring core (capacitance only, parallel devices
 merged) with the other four blocks as schematics, which signoff's table
 calls "on the schematic". The drawn core's own row comes from its
@@ -97,9 +97,10 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 | lock_after_temperature_change (own row) | at most 10 deg | 1.38 and 0.98 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
 | core_bank_span (drawn core, extracted) | at least 1.6 | 1.43 to 1.73 | five corners | missed at tt, ss_hot and ss_cold |
-| model_agreement, flow rows | | | | not built yet |
+| model_agreement (lock model against transistors, shift at 2.42 GHz) | at most 10 deg | 7.77 deg | tt | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.195 ns (ss_n40C_1v60), 0.116 ns (ff_n40C_1v95) | routed logic, 5% derate | met |
 | lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.70 to 1.23 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
-| calibration_yield (stretch) | | | | not built yet |
+| calibration_yield (stretch, 1000 model draws a corner) | at least 99% | 97.8% at tt, 96.5% at ff_cold, 65 to 71% at ss_cold and ss_hot, 0% at ss_hot_hicap | five corners | missed |
 
 The ring's cross-coupled pair carries a fifth of the stage current, which
 widened the lock range and raised the ring's swing on the extracted
@@ -115,9 +116,24 @@ judges edges 65 to 97 (shaded).
 
 ![Locked phase at tt](doc/plots/lock_phase_tt.png)
 
+The lock model (prescaler/model.py) fits 1/f0 = t0 + sum b_k bit_k to the
+sampled code sweep, and Adler's equation to a run of the prescaler whose
+input lies 5% above four times the calibrated f0, where the ring slips
+(doc/notes/lock_model_fit.md). The agreement bench compares the model's
+locked phase shift from 2.45 to 2.42 GHz with the transistors' at tt
+(-38.0 against -30.3 deg) and prints the model's margins to the lock edge
+for information (runs/agreement.md). The half-range fitted from the
+slipping ring (2.15% at tt) puts the upper lock edge at 2.464 GHz, while
+the transistors hold 2.48 GHz, so the margins are pessimistic. The yield bench draws the bank's mismatch from
+the ring core's own sweeps over three fixed-seed samples, and takes the
+lock range from the prescaler slipping at each corner. The planted fault
+that weakens one injection path is not caught by model_agreement,
+because the model is fitted on the faulty prescaler and follows it
+(signoff/pending). The complete datasheet is doc/datasheet.md.
+
 Rows not met, and every part not built yet, are listed with their reasons
-in signoff/pending. The clean-clone run took 353 CPU minutes, over the
-200 that a run may take (runs/ci_cpu_minutes.md).
+in signoff/pending. The CPU minutes of the run are in
+runs/ci_cpu_minutes.md.
 
 ## 4. Use
 
@@ -148,8 +164,10 @@ and calls `make test`.
 `make cosim` simulates the whole prescaler from power-up on transistors
 (extracted core) with the SystemVerilog logic in ngspice's d_cosim under
 Icarus, at tt and 2.45 GHz, through reset, the search and the lock. It
-takes one to two hours of one core and is not part of CI. Its result is
-recorded in runs/cosim.md.
+takes one to two hours of one core and is not part of CI. At commit
+cac191d it took 119 CPU minutes and gave code 21, as the model's search
+did, with a search of 4.27 us, a residual of -0.32% and a drift of 0.78
+deg (runs/cosim.md).
 
 The logic is placed and routed by the stock OpenROAD flow on sky130hd
 (flow/run_flow.sh, output in build/flow), with clk_ring at 700 MHz, ref

@@ -23,3 +23,5 @@ files were written by signoff and copied here unchanged.
 | extracted_core_rows.md | `signoff run signoff/prescaler.toml` on the first two commits that simulate the extracted core |
 | stage_current_attempts.md, stage_variant.py, stage_x2.patch, stage_x3.patch, stage_x2r.patch, stage_x2rc.patch | runs/stage_variant.py on the extracted core of commit 9fc3b5e with a schematic patch, then `signoff sim` of the core, startup and lock_range benches |
 | load_length_temperature.md, stage_load_0.5.patch, stage_load_0.7.patch, stage_load_1.0.patch | runs/stage_variant.py --load-length on commit 3bbef72 with a schematic patch, then `signoff sim signoff/ring_core.toml core --at temp=-40,105` |
+| agreement.md | `signoff sim signoff/prescaler.toml agreement --corner tt -j 1 --samples 0`, and the planted coupling fault's own run of `signoff run signoff/prescaler.toml --only faults` |
+| cosim.md | `/usr/bin/time -v make cosim` on commit cac191d, and the short run `signoff sim signoff/prescaler.toml cosim --corner tt --out build/cosim_proof --at release=2e-7 --at stop=1.2e-6` |

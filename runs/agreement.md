@@ -45,10 +45,10 @@ by an eighth and its centre moves up by 10 MHz, and the model, fitted on
 the faulty prescaler, follows both, so its error grows by only 1.1 deg.
 
 The model puts 2.48 GHz 31% of f_L outside its lock range, while the
-transistors hold 2.48 GHz at tt with 2.98 deg of drift (runs/ci_table.md).
-The half-range fitted from the slipping ring is about two thirds of the
-3.2% that the chirp bench fits near the centre of the range, so the
-printed margins are pessimistic at tt.
+transistors hold 2.48 GHz at tt with 2.98 deg of drift (runs/ci_table.md),
+so the half-range fitted from the slipping ring is too narrow and the
+printed margins are pessimistic at tt. The clean-clone run of commit
+69ea395 (runs/ci_run.txt) printed the same figures as the first column.
 
 Earlier forms of the bench, run with the same command on working trees
 that were not committed, fitted from the third cycle on: with a constant

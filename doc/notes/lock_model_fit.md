@@ -23,10 +23,10 @@ frequency along the run for the bias.
 A first version of this fit took the cycles from edge 3 on. At tt the ring
 held the input for the first 15 edges and only then slipped, and the fit
 gave f_L of 14.4 MHz with 5.3 MHz rms of error per cycle. From edge 30
-on the error is 1.0 MHz rms, f_L 13.1 MHz and delta -8.2 MHz. The
-chirp bench's Adler fit near the centre of the range gives a half-range
-of about 3.2% (runs/lock_range_by_corner.md), half as wide again as the
-slip fit's 2.1%, so the ring's effective injection falls with the
-detuning and the model is taken no further than its 2.42 GHz figure and
-the margins it prints. The figures are from the extracted core at tt
+on the error is 1.0 MHz rms, f_L 13.1 MHz and delta -8.2 MHz, so the
+model's upper lock edge lies at 2.464 GHz. The transistors hold 2.48 GHz
+at tt with the same code (hold row, 2.98 deg), so the slipping ring sees
+a weaker injection than a ring inside its range, and the model is taken
+no further than its 2.42 GHz figure and the margins it prints, which are
+pessimistic. The figures are from the extracted core at tt
 (runs/agreement.md).
