@@ -75,14 +75,13 @@ def sweep(env, codes, running=None, neighbours=NEIGHBOURS, lead_in=LEAD_IN):
     spice.run(sweep_deck(env, bias, schedule, stop, SAVES + tuple(bias_saves), neighbours),
               env["workdir"], "core")
     wave = spice.read_table(env["workdir"] / "wave.txt", ["time", *SAVES, *bias_saves])
-    if running is not None:
-        time = decks.whole_cycle(stop)
-        distinct = np.concatenate(([True], np.diff(wave["time"]) > 0))
-        for node, column in zip(bias, bias_saves):
-            running[node] = float(np.interp(time, wave["time"][distinct], wave[column][distinct]))
 
     # wrdata prints nine digits, so two close time points can print alike
     distinct = np.concatenate(([True], np.diff(wave["time"]) != 0))
+    if running is not None:
+        time = decks.whole_cycle(stop)
+        for node, column in zip(bias, bias_saves):
+            running[node] = float(np.interp(time, wave["time"][distinct], wave[column][distinct]))
     time, swing = wave["time"][distinct], (wave[SAVES[0]] - wave[SAVES[1]])[distinct]
     rise = measure.crossings(time, swing, 0.0, "rise")
     result = []

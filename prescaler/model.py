@@ -228,7 +228,7 @@ FIT_SPREAD = 0.15
 
 
 def cycle_points(edges, fin, first=1, last=None):
-    """Midpoint e, step of e and mean ring frequency of every output cycle.
+    """Midpoint e and mean ring frequency of every output cycle.
 
     Over one cycle the ring advances exactly one period, so its mean
     frequency is 1 / (t_k+1 - t_k) and e moves from e_k to e_k+1.
@@ -239,7 +239,7 @@ def cycle_points(edges, fin, first=1, last=None):
         raise MeasureError(f"edges {first} to {last} do not lie in 1 to {edges.size}")
     e = excess_phase(edges, fin)[first - 1:last]
     times = edges[first - 1:last]
-    return 0.5 * (e[1:] + e[:-1]), np.diff(e), 1.0 / np.diff(times)
+    return 0.5 * (e[1:] + e[:-1]), 1.0 / np.diff(times)
 
 
 def cycle_periods(parameters, start, fin, drift, substeps=8):
@@ -290,7 +290,7 @@ def fit_lock(runs, f0, reference_edge=REFERENCE_EDGE):
     """
     starts, fins, drifts, phases, periods = [], [], [], [], []
     for edges, fin, first, last in runs:
-        phase, _, frequency = cycle_points(edges, fin, first, last)
+        phase, frequency = cycle_points(edges, fin, first, last)
         e = excess_phase(np.asarray(edges, dtype=float), fin)[first - 1:last - 1]
         starts.append(e)
         fins.append(np.full(e.size, float(fin)))

@@ -113,17 +113,17 @@ def spread(nominal, samples):
     return np.sqrt(np.mean((samples - np.asarray(nominal)) ** 2, axis=0))
 
 
-def judge(tables, codes, lock_ratio, fins):
+def judge(tables, codes, ratio, fins):
     """Pass or fail of every draw from its searches.
 
-    lock_ratio holds f_L / f0 and delta / f0 of each draw. The limiting
+    ratio holds f_L / f0 and delta / f0 of the ring. The limiting
     buffers drive the exchange at full swing from 200 mV as from 400 mV,
     and the agreement bench's slip runs at tt gave f_L within 1% at the
     two drives, so the 400 mV fit also judges the 200 mV input.
     """
     passed = []
-    for table, (code, range_error, done), (code_cal, error_cal, done_cal), ratio, fin in zip(
-            tables, codes[0], codes[1], lock_ratio, fins):
+    for table, (code, range_error, done), (code_cal, error_cal, done_cal), fin in zip(
+            tables, codes[0], codes[1], fins):
         if not (done and done_cal) or range_error or error_cal:
             passed.append(False)
             continue
@@ -167,16 +167,15 @@ def main():
     # Mismatch moves the bank as the samples do. The lock half-range and
     # centre are the nominal ring's, as fractions of its own frequency.
     rng = np.random.default_rng(SEED)
-    tables, lock_ratios, fins = [], [], []
+    tables, fins = [], []
     for _ in range(DRAWS):
         drawn = np.array([nominal.t0, *nominal.steps]) + bank_sigma * rng.standard_normal(7)
         tables.append(model.Bank(drawn[0], tuple(drawn[1:])).periods())
-        lock_ratios.append(ratio)
         fins.append(rng.uniform(*BAND))
     targets = [search.target_for(fin) for fin in fins]
     codes = run_searches(tables + tables, targets + [search.target_for(FCAL)] * DRAWS,
                          env["workdir"] / "draws")
-    passed = judge(tables, (codes[:DRAWS], codes[DRAWS:]), lock_ratios, fins)
+    passed = judge(tables, (codes[:DRAWS], codes[DRAWS:]), ratio, fins)
 
     print(f"f_lock_pct = {100 * ratio[0]:.3f}")
     print(f"delta_pct = {100 * ratio[1]:.3f}")

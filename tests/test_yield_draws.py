@@ -71,7 +71,7 @@ def judge_one(f0_code, ratio, fin, code=20, code_cal=20):
     table[code] = 1.0 / f0_code
     table[code_cal] = 1.0 / f0_code
     codes = ([(code, False, True)], [(code_cal, False, True)])
-    return bool(yield_draws.judge([table], codes, [ratio], [fin])[0])
+    return bool(yield_draws.judge([table], codes, ratio, [fin])[0])
 
 
 def test_judge_residual_limit():
@@ -92,7 +92,7 @@ def test_judge_hold_needs_the_half_range():
 def test_judge_fails_on_range_error():
     table = TABLE.copy()
     codes = ([(63, True, True)], [(20, False, True)])
-    assert not yield_draws.judge([table], codes, [(0.05, 0.0)], [2.45e9])[0]
+    assert not yield_draws.judge([table], codes, (0.05, 0.0), [2.45e9])[0]
 
 
 # ----------------------------------------------------------------------
