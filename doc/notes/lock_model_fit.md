@@ -30,3 +30,9 @@ a weaker injection than a ring inside its range, and the model is taken
 no further than its 2.42 GHz figure and the margins it prints, which are
 pessimistic. The figures are from the extracted core at tt
 (runs/agreement.md).
+
+At ff_cold the ring held the input 5% above four times its frequency, so
+the fit found no spread of phase and the yield bench failed there
+(`signoff sim signoff/prescaler.toml yield --corner ff_cold -j 1
+--samples 0`). Fix. A ring that holds the first input is run again 9%
+above, where it slipped, with f_L of 4.3% and delta of +1.3% of f0.
