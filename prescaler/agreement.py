@@ -16,9 +16,9 @@ LOW = 0.2
 # The fit runs the ring with the 2.45 GHz code this far above its own
 # frequency, outside the lock range, so that it slips and its phase sweeps
 # the whole Adler curve. A ring that holds the first input (ff_cold) is
-# run again at the next. At tt the ring first holds the input for about
-# 15 cycles while its bias recovers from the kick that starts it, then
-# slips steadily, so the fit takes the cycles from 30 on.
+# run again at the next. The fit takes the cycles from 30 on. A ring
+# started from a kick held the input for about 15 cycles while its bias
+# recovered; resumed from the sweep it slips from its first cycle at tt.
 SLIPS = (0.05, 0.09)
 FIT_FIRST = 30
 

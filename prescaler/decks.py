@@ -35,6 +35,16 @@ COARSE_RELTOL = 2e-3
 # ----------------------------------------------------------------------
 
 BIAS_NODES = ("vbn", "vbp", "xbias.vref", "xbias.xreference.switched")
+RING_NODES = ("out1_p", "out1_n", "out2_p", "out2_n", "out3_p", "out3_n")
+
+# A lock deck resumes from the sweep's last state. The calibrator applies
+# the found code at a reference edge and raises inj_en two reference
+# cycles later.
+STATE_FILE = "state.raw"
+CODE_APPLY = 1e-9
+ENABLE_DELAY = 2 / REFERENCE_HZ
+DRIVEN = ("vdd", "inj_en", "src_a", "src_b", "src_c", "src_ref",
+          *(f"code_{k}" for k in range(BITS)))
 BIAS_CYCLES = 120
 BIAS_WINDOW = 10 / REFERENCE_HZ
 
@@ -150,6 +160,44 @@ def running_bias(env, time):
             for node, column in zip(env["bias"], columns)}
 
 
+def next_whole_cycle(time):
+    """First start of a reference cycle at or after time."""
+    return np.ceil(time * REFERENCE_HZ * (1 - 1e-12)) / REFERENCE_HZ
+
+
+def running_state(env, fin, code):
+    """Every node of the prescaler at the end of the last run, which kept them.
+
+    The run must end at the start of a reference cycle, where every deck
+    starts its reference. Nodes that a source drives and the simulator's
+    own device nodes are left out. The raw file is removed once read,
+    because it holds every node at every time point.
+    """
+    path = env["workdir"] / STATE_FILE
+    time, values = spice.read_last_point(path)
+    cycles = time * REFERENCE_HZ
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasureError(f"the run kept in {path} ends at {time:.4e} s, "
+                           "not at the start of a reference cycle")
+    nodes = {}
+    for name, value in values.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" not in node and node not in DRIVEN:
+            nodes[node] = value
+    for node in ("xdut.vbn", "xdut.vbp", *(f"xdut.{name}" for name in RING_NODES)):
+        if node not in nodes:
+            raise MeasureError(f"{path} has no node {node}")
+    path.unlink()
+    return {"time": time, "fin": fin, "code": code, "nodes": nodes}
+
+
+def resumed_conditions(state):
+    """Every carried node at its value where the earlier run stopped."""
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(state["nodes"].items()))
+
+
 def initial_conditions(vdd, bias):
     """Bias nodes at their settled values and a kick on stage 1.
 
@@ -208,23 +256,26 @@ def top_level(env, top, params, sources, drive="bench/drive.spice"):
     ]
 
 
-def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice"):
+def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.spice",
+         start=None, state=None):
     vdd = env["vdd"]
-    if "bias" not in env:
-        # A nominal corner draws nothing, so replica_bias alone is exact there
-        # and five times cheaper than inside the prescaler
-        top = "spice/prescaler.spice" if env.get("sample") else None
-        env["bias"] = settle_bias(env, top=top)
+    if start is None:
+        if "bias" not in env:
+            # A nominal corner draws nothing, so replica_bias alone is exact
+            # there and five times cheaper than inside the prescaler
+            top = "spice/prescaler.spice" if env.get("sample") else None
+            env["bias"] = settle_bias(env, top=top)
+        start = initial_conditions(vdd, env["bias"])
     lines = [
         f"* {title}",
         *top_level(env, spice.ROOT / "spice/prescaler.spice", params, sources, drive),
-        initial_conditions(vdd, env["bias"]),
+        start,
         extra,
         # The default abstol and vntol stalled a 64-code sweep on a code
         # edge with "timestep too small".
         ".options method=gear maxord=2 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        *spice.transient([*saves, *(f"v(xdut.{node})" for node in env["bias"])],
-                         "5p", stop, "10p", "wave.txt"),
+        *spice.transient([*saves, *(f"v(xdut.{node})" for node in env.get("bias", {}))],
+                         "5p", stop, "10p", "wave.txt", state=state),
     ]
     return "\n".join(lines)
 
@@ -234,7 +285,7 @@ def deck(env, title, params, sources, stop, saves, extra="", drive="bench/drive.
 # ----------------------------------------------------------------------
 
 def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_IN,
-          coarse=False, name="sweep"):
+          coarse=False, name="sweep", keep_state=False):
     """Free-running frequency of each code in one transient, inputs in calibration order.
 
     Every code runs for settle before its window is measured, and the
@@ -250,9 +301,12 @@ def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_I
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0)]),
     ])
     stop = schedule[-1][3]
+    if keep_state:
+        stop = next_whole_cycle(stop)
     extra = f".options reltol={COARSE_RELTOL:g}" if coarse else ""
     text = deck(env, "Free-running code sweep", {"fin": fin, "amp": amp},
-                sources, stop, list(RING_OUTPUT), extra)
+                sources, stop, list(RING_OUTPUT), extra,
+                state=STATE_FILE if keep_state else None)
     if coarse:
         fine = f"tran 5p {stop:.6e} 0 10p"
         if text.count(fine) != 1:
@@ -269,6 +323,8 @@ def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_I
 
     frequencies = np.array([measure.frequency(rise, first, last)
                             for _, _, first, last in schedule])
+    if keep_state:
+        env["state"] = running_state(env, fin, codes[-1])
     if amp > 0:
         near = bank.near_sixth(codes, frequencies, fin)
         if near:
@@ -282,17 +338,41 @@ def sweep(env, codes, fin, amp, window, settle=CODE_SETTLE, lead_in=SWEEP_LEAD_I
 # Lock with a fixed code
 # ----------------------------------------------------------------------
 
-def lock(env, code, fin, amp, enable=15e-9, name="lock"):
-    """Whole prescaler with the found code, inj_en rising at enable."""
+def resumed_start(env, code):
+    """Code schedule, inj_en time, input phase (cycles) and start after a kept sweep."""
+    state = env["state"]
+    codes = [(0.0, state["code"]), (CODE_APPLY, code)]
+    phase = (state["fin"] * state["time"]) % 1.0
+    return codes, CODE_APPLY + ENABLE_DELAY, phase, resumed_conditions(state)
+
+
+def lock(env, code, fin, amp, enable=15e-9, name="lock", cycles=measure.LAST_EDGE):
+    """Whole prescaler with the found code, inj_en rising at enable.
+
+    After a sweep that kept its state (env["state"]), the deck carries on
+    from it as the product does after its search: the sweep's last code
+    until the found code is applied, and inj_en two reference cycles
+    later. Otherwise the ring starts from the settled bias and a kick.
+    """
+    params = {"fin": fin, "amp": amp}
+    if env.get("state"):
+        codes, enable, phase, start = resumed_start(env, code)
+        params["phase"] = 360.0 * phase
+        drive = "bench/drive_resume.spice"
+    else:
+        codes = [(0.0, code)]
+        drive, start = "bench/drive.spice", None
+    if cycles < measure.LAST_EDGE:
+        raise MeasureError(f"a lock run needs {measure.LAST_EDGE} output cycles")
+
     # Room for a ring that runs up to 15% slow when it fails to lock
-    cycles = measure.LAST_EDGE + 3
-    stop = enable + 1.15 * cycles * 4.0 / fin
+    stop = enable + 1.15 * (cycles + 3) * 4.0 / fin
     sources = "\n".join([
-        code_sources(env["vdd"], [(0.0, code)]),
+        code_sources(env["vdd"], codes),
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0), (enable, 1)]),
     ])
-    text = deck(env, "Lock at a fixed code", {"fin": fin, "amp": amp},
-                sources, stop, ["clk_out", "i(vsupply)"])
+    text = deck(env, "Lock at a fixed code", params, sources, stop,
+                ["clk_out", "i(vsupply)"], drive=drive, start=start)
     spice.run(text, env["workdir"], name)
     wave = spice.read_table(env["workdir"] / "wave.txt",
                             ["time", "clk_out", "i(vsupply)"])
@@ -301,10 +381,12 @@ def lock(env, code, fin, amp, enable=15e-9, name="lock"):
     fall = measure.crossings(time, clock, env["vdd"] / 2, "fall")
     enable_mid = enable + EDGE / 2
     edges = measure.lock_edges(rise, enable_mid)
+    every = rise[rise > enable_mid][:cycles]
     first = edges[measure.FIRST_EDGE - 1]
     last = edges[measure.LAST_EDGE - 1]
     return {
         "edges": edges,
+        "every_edge": every,
         "drift_deg": measure.drift_deg(rise, enable_mid, fin),
         "ratio": measure.output_ratio(rise, enable_mid, fin),
         "duty_pct": measure.duty_pct(rise, fall, first, last),
@@ -322,21 +404,29 @@ def chirp(env, code, fin_start, fin_stop, amp, ramp, enable=LEAD_IN, hold=20e-9,
 
     The inputs run in calibration order at fin_start until enable, then in
     lock order for hold at fin_start, then sweep to fin_stop over ramp.
+    After a sweep that kept its state, the deck carries on from it as the
+    lock deck does, and enable is two reference cycles after the code.
     Returns the rising clock edges after enable and the sweep.
     """
     if ramp <= 0 or hold < 0 or not (fin_start > 0 and fin_stop > 0):
         raise MeasureError("chirp needs positive frequencies and ramp")
+    params = {"amp": amp}
+    if env.get("state"):
+        codes, enable, params["phase_start"], start = resumed_start(env, code)
+        drive = "bench/chirp_resume.spice"
+    else:
+        codes, start, drive = [(0.0, code)], None, "bench/chirp.spice"
     ramp_start = enable + hold
     rate = (fin_stop - fin_start) / ramp
     stop = ramp_start + ramp
     sources = "\n".join([
-        code_sources(env["vdd"], [(0.0, code)]),
+        code_sources(env["vdd"], codes),
         level_source("inj_en", "inj_en", env["vdd"], [(0.0, 0), (enable, 1)]),
     ])
-    params = {"fin_start": fin_start, "fin_rate": rate, "ramp_start": ramp_start,
-              "ramp_stop": stop, "amp": amp}
+    params.update({"fin_start": fin_start, "fin_rate": rate, "ramp_start": ramp_start,
+                   "ramp_stop": stop})
     text = deck(env, "Lock under a swept input", params, sources, stop,
-                ["clk_out", "phase"], drive="bench/chirp.spice")
+                ["clk_out", "phase"], drive=drive, start=start)
     spice.run(text, env["workdir"], name)
     wave = spice.read_table(env["workdir"] / "wave.txt", ["time", "clk_out", "phase"])
     rise = measure.crossings(wave["time"], wave["clk_out"], env["vdd"] / 2, "rise")

@@ -12,8 +12,12 @@ SEGMENT = 10e-9
 
 
 def calibrate(env, fcal, amp):
-    """Sampled sweep, bank fit and the calibrator against the fitted ring."""
-    frequencies = decks.sweep(env, bank.SWEEP_CODES, fcal, amp, SEGMENT)
+    """Sampled sweep, bank fit and the calibrator against the fitted ring.
+
+    The sweep keeps its last state in env, so that a lock deck after it
+    carries on from the running prescaler.
+    """
+    frequencies = decks.sweep(env, bank.SWEEP_CODES, fcal, amp, SEGMENT, keep_state=True)
     *_, stop = bank.schedule(bank.SWEEP_CODES, decks.SWEEP_LEAD_IN, decks.CODE_SETTLE,
                              SEGMENT)[-1]
     env["bias"] = decks.running_bias(env, stop)

@@ -83,17 +83,22 @@ def run(deck_text, workdir, name):
     return text
 
 
-def transient(saves, step, stop, max_step, wave, written=None, start=0.0):
-    """Control block of a batch transient that writes its vectors to wave."""
+def transient(saves, step, stop, max_step, wave, written=None, start=0.0, state=None):
+    """Control block of a batch transient that writes its vectors to wave.
+
+    With state, every vector is kept and written to that binary raw file
+    as well, so that a later deck can start from the last time point.
+    """
     first = "0" if start == 0 else f"{start:.6e}"
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(saves),
+        "save all" if state else "save " + " ".join(saves),
         f"tran {step} {stop:.6e} {first} {max_step}",
         f"wrdata {wave} " + " ".join(written or saves),
+        *([f"write {state}"] if state else []),
         ".endc",
         ".end",
         "",
@@ -118,6 +123,41 @@ def include_lines(env, *files):
 # ----------------------------------------------------------------------
 # Waveform files
 # ----------------------------------------------------------------------
+
+def read_last_point(path):
+    """Time and every vector at the last point of an ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    fields, names = {}, []
+    lines = data[:marker].decode(errors="replace").splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in lines[i + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count")
+    if fields.get("Flags", "").split() != ["real"]:
+        raise MeasureError(f"{path} holds {fields.get('Flags')!r} data, real expected")
+    if len(names) != count or count < 2 or names[0] != "time":
+        raise MeasureError(f"{path} lists {len(names)} variables for {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 1 or len(body) != 8 * count * points:
+        raise MeasureError(f"{path} holds {len(body)} bytes for {points} points "
+                           f"of {count} variables")
+    row = np.frombuffer(body[-8 * count:], dtype="<f8")
+    if not np.all(np.isfinite(row)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return float(row[0]), dict(zip(names[1:], row[1:].tolist()))
+
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

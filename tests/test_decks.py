@@ -131,6 +131,92 @@ def test_running_bias_bad_input_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# State carried from a sweep to a lock deck
+# ----------------------------------------------------------------------
+
+def write_raw(path, names, rows, flags="real", points=None):
+    """ngspice binary raw file; each row holds time then one value a name."""
+    variables = ["time", *names]
+    head = [
+        "Title: * test",
+        "Plotname: Transient Analysis",
+        f"Flags: {flags}",
+        f"No. Variables: {len(variables)}",
+        f"No. Points: {len(rows) if points is None else points}",
+        "Variables:",
+        *(f"\t{k}\t{name}\tvoltage" for k, name in enumerate(variables)),
+        "Binary:",
+        "",
+    ]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes("\n".join(head).encode() + body)
+
+
+STATE_NAMES = ["v(xdut.vbn)", "v(xdut.vbp)", *(f"v(xdut.{node})" for node in decks.RING_NODES),
+               "v(code_3)", "v(vdd)", "v(m.xdut.x1.msky130#body)", "i(vsupply)", "v(in_a)"]
+
+
+def state_rows(stop, names=STATE_NAMES):
+    """Two points; the last holds 0.1 * (column number), the first its negative."""
+    last = [stop, *(0.1 * k for k in range(1, len(names) + 1))]
+    return [[0.0, *(-value for value in last[1:])], last]
+
+
+def test_read_last_point_takes_the_last_row(tmp_path):
+    write_raw(tmp_path / "s.raw", STATE_NAMES, state_rows(3 * CYCLE))
+    time, values = spice.read_last_point(tmp_path / "s.raw")
+    assert time == pytest.approx(3 * CYCLE)
+    assert values["v(xdut.vbn)"] == pytest.approx(0.1)
+    assert values["v(xdut.vbp)"] == pytest.approx(0.2)
+    assert values["v(in_a)"] == pytest.approx(0.1 * len(STATE_NAMES))
+
+
+@pytest.mark.parametrize("change", ["points", "flags", "truncated", "nan", "text", "missing"])
+def test_read_last_point_bad_input_fails(tmp_path, change):
+    path = tmp_path / "s.raw"
+    rows = state_rows(3 * CYCLE)
+    if change == "nan":
+        rows[-1][2] = float("nan")
+    write_raw(path, STATE_NAMES, rows, flags="complex" if change == "flags" else "real",
+              points=3 if change == "points" else None)
+    if change == "truncated":
+        path.write_bytes(path.read_bytes()[:-8])
+    if change == "text":
+        path.write_text(path.read_bytes()[:200].decode(errors="replace"))
+    if change == "missing":
+        path.unlink()
+    with pytest.raises(MeasureError):
+        spice.read_last_point(path)
+
+
+def test_running_state_keeps_only_carried_nodes(tmp_path):
+    write_raw(tmp_path / decks.STATE_FILE, STATE_NAMES, state_rows(3 * CYCLE))
+    state = decks.running_state({"workdir": tmp_path}, 2.45e9, 31)
+    assert state["time"] == pytest.approx(3 * CYCLE) and state["code"] == 31
+    assert state["nodes"]["xdut.vbp"] == pytest.approx(0.2)
+    assert state["nodes"]["in_a"] == pytest.approx(0.1 * len(STATE_NAMES))
+    assert not {"code_3", "vdd", "m.xdut.x1.msky130#body"} & set(state["nodes"])
+    assert not any(node.startswith("i(") for node in state["nodes"])
+    assert not (tmp_path / decks.STATE_FILE).exists()
+    lines = decks.resumed_conditions(state).splitlines()
+    assert ".ic v(xdut.vbp)=0.200000" in lines and len(lines) == len(state["nodes"])
+
+
+def test_running_state_off_a_cycle_start_or_missing_node_fails(tmp_path):
+    write_raw(tmp_path / decks.STATE_FILE, STATE_NAMES, state_rows(3.5 * CYCLE))
+    with pytest.raises(MeasureError):
+        decks.running_state({"workdir": tmp_path}, 2.45e9, 31)
+    write_raw(tmp_path / decks.STATE_FILE, STATE_NAMES[1:], state_rows(3 * CYCLE, STATE_NAMES[1:]))
+    with pytest.raises(MeasureError):
+        decks.running_state({"workdir": tmp_path}, 2.45e9, 31)
+
+
+def test_next_whole_cycle():
+    assert decks.next_whole_cycle(2.5 * CYCLE) == pytest.approx(3 * CYCLE)
+    assert decks.next_whole_cycle(3 * CYCLE) == pytest.approx(3 * CYCLE)
+
+
+# ----------------------------------------------------------------------
 # Bias settled inside the prescaler's own top level
 # ----------------------------------------------------------------------
 

@@ -44,6 +44,22 @@ caught: with tail 1 at about a tenth of its drive the lock range narrows
 by an eighth and its centre moves up by 10 MHz, and the model, fitted on
 the faulty prescaler, follows both, so its error grows by only 1.1 deg.
 
+The fault cannot fail the row through any model of the clean prescaler.
+The row compares shifts from 2.45 to 2.42 GHz, and the fault moves the
+transistors' shift by only 6.3 deg (-30.3 to -36.6 deg), against the
+row's 10 deg. A model that matched the clean prescaler exactly and did
+not see the fault would meet the row on the faulty one with 6.3 deg. The
+row would fail only for a model whose own error at tt lay between 3.7
+and 10 deg on the side opposite the fault's move, and a model is not
+made worse so that a fault gets caught. The fault's large effect is on
+the locked phase at 2.45 GHz, which moves by 38.5 deg (55.4 to 16.9 deg)
+as the lock-range centre moves up, and the shift cancels the centre. In
+the transistors' own Adler reading, sin(theta) moves by 0.399 without
+the fault and by 0.628 with it over the same 7.5 MHz at the output, so
+the half-range falls from 18.8 to 11.9 MHz, while the phase at 2.45 GHz
+moves from the curved part of the arcsine to its straight middle, which
+takes back most of what the narrower range adds to the shift.
+
 The model puts 2.48 GHz 31% of f_L outside its lock range, while the
 transistors hold 2.48 GHz at tt with 2.98 deg of drift (runs/ci_table.md),
 so the half-range fitted from the slipping ring is too narrow and the
@@ -56,3 +72,30 @@ ring frequency the error was 4.3 deg (f_L 16.7 MHz, delta -3.2 MHz, rms
 of 8.3 MHz per cycle), with the drift term 5.8 deg (14.4 MHz, -9.6 MHz,
 5.3 MHz rms). The first 15 cycles of that run were still held by the
 input, so those fits are not kept.
+
+## Lock deck resumed from the sweep
+
+Once the lock deck carried on from the sweep's last state
+(runs/lock_record_ss_hot_hicap.md), the bench was run again at tt with
+
+    signoff sim signoff/prescaler.toml agreement --corner tt -j 1 --samples 0
+
+on the working tree of the commit that brought the resumed deck. It
+printed the figures below. The planted fault was not run again with it.
+
+| Figure | Kicked start | Resumed start |
+|---|---|---|
+| code, f0 | 21, 610.94 MHz | 21, 610.94 MHz |
+| f_L at 400 and 200 mV (model) | 13.14, 13.39 MHz | 13.04, 13.22 MHz |
+| delta at 400 mV (model) | -8.20 MHz | -6.37 MHz |
+| rms error of the fit per cycle | 1.0 MHz | 0.42 MHz |
+| lock edges at 400 mV (model) | 2.358 to 2.464 GHz | 2.366 to 2.470 GHz |
+| shift at 2.42 GHz (transistors) | -30.3 deg | -29.9 deg |
+| shift at 2.42 GHz (model) | -38.0 deg | -35.6 deg |
+| phase_error_deg | 7.77 | 5.69 |
+| margin at 2.48 GHz (model) | -31.3% | -18.3% |
+
+The slipping ring now slips from its first cycle. The locked phases
+that the bench prints changed their origin (155.1 and 125.2 deg at 2.45
+and 2.42 GHz), because the resumed ring keeps the phase that it ran with
+in the sweep, while the shift between them moved by 0.4 deg.
