@@ -237,7 +237,7 @@ running the drawn core, the temperature rows and the pull run.
        resistors and the reference sink.
      - Moderate
      - A 30 um MIM plate on vbn, and the sink's gate filtered near
-       20 MHz.
+       5 MHz (doc/notes/sink_gate_filter_corner.md).
      - The exchange and stability benches.
    * - 23
      - The lock transient started before the bias settled, and the
@@ -263,7 +263,7 @@ running the drawn core, the temperature rows and the pull run.
      - Linear loads and the vbp range exclude each other at ss, 1.62 V.
      - Serious
      - Low-threshold loads keep about 0.2 V more overdrive cold. vbp
-       runs from 0.24 V (ss_hot_hicap) to 0.89 V (ff_cold).
+       runs from 0.23 V (ss_hot_hicap) to 0.89 V (ff_cold).
      - replica_swing and the lock rows at ss_cold and ss_hot.
    * - 26
      - Calibration order adds at fin/6, near code 63 at the slow
