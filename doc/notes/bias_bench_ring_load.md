@@ -21,6 +21,6 @@ alone. signoff collects a block's netlist only for a block that the
 deck instantiates by its top cell, so a deck that used
 phase_exchange_coupling alone stopped with an unknown subcircuit.
 
-With the ring's own loads the bias bench takes about 3.3 CPU minutes a
-corner instead of under one, because the extracted core is simulated
+With the ring's own loads the bias bench takes about 3 minutes a corner
+instead of about half a minute, because the extracted core is simulated
 with the bias.

@@ -11,9 +11,9 @@ drop, and the replica loop crossed unity at 8.2 MHz against 41.7 MHz at
 ss_cold.
 
 Fix. The fold diode and the sink keep their 5% ratio at a W/L of 8
-(6/0.75 and 6.3/0.75), so the sink needs 0.13 V at ss_hot_hicap, and
-vbp settles at 0.23 V there with about 100 mV to spare. The held swing
-is then within 2 mV of the reference. A sink of 16.8/2 was saturated as
+(6/0.75 and 6.3/0.75), so the sink needs 0.13 V at ss_hot_hicap, where
+vbp now settles at 0.23 V, 107 mV clear of it. The replica then holds
+351 mV against the 346 mV reference. A sink of 16.8/2 was saturated as
 well but cost the loop its phase margin at ss_cold
 (replica_loop_fold_pole.md). The figures at every corner are in
 runs/replica_amplifier_repair.md.

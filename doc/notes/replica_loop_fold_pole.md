@@ -25,5 +25,5 @@ folder of the stability bench, with the sizes changed in its cells.spice.
 
 The last row is kept. 3/0.5 gave one degree more but a larger
 systematic offset. With the last row the bench gives 76.2 deg at
-ss_cold and 83 deg or more at the other four corners
+ss_cold and 82.9 to 89.8 deg at the other four corners
 (runs/replica_amplifier_repair.md).
