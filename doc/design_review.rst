@@ -408,3 +408,128 @@ running the drawn core, the temperature rows and the pull run.
        frequency along the run (doc/notes/lock_model_fit.md).
      - model_agreement at tt; tests/test_model.py on synthetic Adler
        data.
+
+3. Findings of the review of the drawn and cornered circuit
+-----------------------------------------------------------
+
+The drawn core and its corner runs were reviewed once more, with the
+plan as it then stood. Rows 39 to 49 keep those findings. Rows 39, 40,
+44, 46 and 48 concern the band and the bank, whose repairs follow the
+ring's final current, and their runs are still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - The band is not covered at every legal operating point. Code 63
+       runs at 601 MHz at ss_cold, above the 588 MHz that 2.35 GHz
+       needs, and the crossed pair (f0(1) at ff, 1.62 V, 105 C, cap low
+       and f0(63) at ss, 1.98 V, -40 C, cap low) spans 1.044 against
+       the 1.087 that coverage needs.
+     - Serious
+     - Not yet repaired. f0 is to be centred about 3% lower on the
+       locked corners, and about 4% more span found for the crossed
+       pair from the cap-low span or the temperature drift (row 48).
+     - lock, residual and search_time at the five corners; a coverage
+       table under runs/, still to come.
+   * - 40
+     - Step and span need a bank that dominates its node. With 1 um
+       units, 199 fF of switched and 58 fF of fixed capacitance, span
+       - 1 moves by 1.67 between the capacitor corners (1.68 measured),
+       against the 1.26 that bank_step and bank_span both allow.
+     - Serious
+     - Not yet repaired. The fixed share M/N must reach 2.8 with 1 um
+       units, 0.88 with 1.5 um or 0.52 with 2 um, at two to three and
+       a half times the ring's current.
+     - bank_step, bank_span and core_bank_span; a breakdown of an
+       output's capacitance at code 0, still to come.
+   * - 41
+     - The lock deck started the ring from a kick 15 ns before inj_en,
+       so vbp moved by 18 mV inside the drift window, and at
+       ss_hot_hicap, where the lock half-range is about 2%, the drift
+       was 6.0 to 8.7 deg and hold missed at 2.48 GHz (10.15 deg).
+     - Serious
+     - The lock and swept-input decks carry on from every node of the
+       sweep's last state, apply the found code at a reference edge and
+       raise inj_en two reference cycles later. At ss_hot_hicap and
+       2.45 GHz the drift fell to 1.48 deg, and hold there gave 2.01
+       and 2.51 deg at 2.42 and 2.48 GHz, both before the bias repair
+       of row 42 (doc/notes/lock_deck_start_up.md).
+       The wider lock range is row 49's.
+     - lock, hold, sensitivity and startup at ss_hot_hicap;
+       runs/lock_record_ss_hot_hicap.md.
+   * - 42
+     - The OTA's output sink (2.1/2 at 10.5 uA) needs about 0.32 V at
+       ss and 105 C, while vbp settles at 0.25 V at ss_hot_hicap, so the
+       replica held 360 mV against a 346 mV reference.
+     - Moderate
+     - Output mirror at W/L 8 and L 0.75 um, and low-threshold input
+       mirrors, which the cold corners at 1.62 V also needed. The sink
+       keeps at least 107 mV in hand at every corner
+       (doc/notes/ota_output_sink_triode.md,
+       doc/notes/ota_input_pair_headroom_cold.md).
+     - replica_swing and stability at the five corners;
+       runs/replica_amplifier_repair.md; the sf, 1.62 V, -40 C crossed
+       corner.
+   * - 43
+     - The bias bench loaded vbp with six standard 3/0.15 pfets where
+       the ring has twelve low-threshold 3.5/0.35 fingers, and the ring
+       bench's tail gates sat on an ideal 1.2 kOhm.
+     - Moderate
+     - The bias bench loads vbp and vbn with ring_core and the
+       exchange, and the ring bench drives its tails through the
+       exchange's own coupling cells (doc/notes/bias_bench_ring_load.md).
+     - replica_swing, stability and the crossed corners.
+   * - 44
+     - The core bench read code 0 at 31 to 37 ns, inside the 100 ns
+       that the replica loop takes to recover from the ring's start.
+     - Moderate
+     - Not yet repaired. The core bench takes the prescaler's sweep
+       lead-in.
+     - core_bank_span.
+   * - 45
+     - The swing reference's sink-gate filter, labelled about 20 MHz,
+       was about 21 kOhm with 76 fF, near 100 MHz, so it did not reject
+       the reference's kicks.
+     - Moderate
+     - 81 kOhm of res_high_po with a 400 fF plate, 4.9 MHz at tt
+       (doc/notes/sink_gate_filter_corner.md).
+     - The bias bench's ripple.
+   * - 46
+     - The calibration model's fit is never checked, so a fit that
+       misses one code by several percent would still give a met
+       residual.
+     - Moderate
+     - Not yet repaired. The calibration bench is to print the largest
+       fit error on the sweep's own codes, judged in an own row.
+     - That row at the five corners, still to come.
+   * - 47
+     - CI nears its stop (row 37).
+     - Serious
+     - As row 37.
+     - runs/ci_cpu_minutes.md; cpu_budget in signoff/pending.
+   * - 48
+     - f0 at one code drifts 22% from -40 to 105 C, so with a lock edge
+       of 2% the divider loses lock after about 13 C without a new
+       search (row 29).
+     - Serious
+     - Not yet repaired. The drift is to be decomposed in a recorded
+       run and the stage mended where the cause allows.
+     - lock_after_temperature_change; the decomposition run, still to
+       come.
+   * - 49
+     - The capacitive lock trim shifts f0 by 2 dC / C_L(code), 0.9% at
+       cap low and code 63 and 2.2% at cap high and code 1, while the
+       shift it corrects follows the drive. tt sits centred 1.8% low.
+     - Serious
+     - Not yet repaired. The trim is to move a fixed fraction of the
+       stage current between calibration and lock, and the ring to
+       spend the supply's room on lock range.
+     - hold at the five corners; the lock-range table at tt and
+       ss_hot_hicap.

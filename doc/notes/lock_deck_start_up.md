@@ -24,3 +24,9 @@ from 6.8 to 1.48 deg, and at tt from 1.12 to 0.92 deg
 (runs/lock_record_ss_hot_hicap.md). A lock run after a search at
 another temperature still starts from the settled bias and a kick,
 because no state of the ring at the lock temperature exists there.
+
+With the same deck, hold at ss_hot_hicap gave 2.01 deg at 2.42 GHz and
+2.51 deg at 2.48 GHz (`signoff sim signoff/prescaler.toml lock --corner
+ss_hot_hicap -j 2 --samples 0 --at fin=2.42e9,2.48e9 --at fcal=2.45e9
+--at amp=0.4`, commit 60d8ffb, before the amplifier repair of
+doc/notes/ota_output_sink_triode.md).
