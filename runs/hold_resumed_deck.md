@@ -1,0 +1,32 @@
+# Lock rows with the resumed lock deck and the repaired amplifier
+
+A clean-clone run of `.ci/run` was started at commit ae7d54f, which
+holds the lock deck resumed from the sweep (doc/notes/lock_deck_start_up.md)
+and the repaired replica amplifier (runs/replica_amplifier_repair.md).
+It was stopped by hand after 38 of the lock bench's runs had started,
+once hold had missed at ss_hot_hicap and 2.42 GHz, a row that the
+pending list of that commit no longer held. The figures below are those
+runs' own printouts (command.log of each run folder) on the extracted
+core, at 400 mV unless the drive says 200 mV. Runs that had not
+finished are left out.
+
+| Corner | lock 2.35 / 2.45 / 2.55 GHz (deg) | hold 2.42 / 2.48 GHz (deg) | sensitivity, 200 mV (deg) | code at 2.45 GHz |
+|---|---|---|---|---|
+| tt | 0.99 / 1.28 / 1.13 | 0.90 / 4.19 | 1.14 | 22 |
+| ss_hot | 0.89 / 1.10 / 1.05 | 0.96 / 0.90 | 0.83 | 24 |
+| ss_cold | range_error / 1.38 / 1.35 | 1.35 / 1.82 | 1.49 | 62 |
+| ff_cold | 0.61 / 0.64 / 0.85 | 1.27 / 0.99 | not finished | 24 |
+| ss_hot_hicap | 2.43 / 2.71 / 2.64 | not locked / 2.73 | 2.41 | 11 |
+
+At ss_hot_hicap and 2.42 GHz the ring with the 2.45 GHz code (11, 615.3
+MHz on the sweep's fit) ran at an output ratio of 3.969, that is at
+609.7 MHz against 605.0 MHz, below its lock range. Before the amplifier
+repair the same corner found code 10 (612.1 MHz) and held 2.42 GHz with
+2.01 deg (doc/notes/lock_deck_start_up.md). With the repair the replica
+holds the swing at 351 mV instead of 360 mV, and f0 rises by about 1.5%
+at a fixed code. The capacitive lock trim shifts f0 up by about 2.2% at
+cap high and low codes when inj_en rises, so the lock range sits high
+at this corner and its lower edge lies above -1.7% (design review row
+49). The drift at every other point stays under 4.2 deg, and at
+ss_hot_hicap under 2.8 deg, against 6.0 to 8.7 deg with the ring kicked
+inside the lock run.
