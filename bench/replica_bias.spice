@@ -10,7 +10,9 @@
 * ----------------------------------------------------------------------
 
 vdd     vdd     0  pwl(0 0 {tramp} {vdd})
-vring   vring   0  pwl(0 0 {tramp} {vdd})
+vload   vload   0  pwl(0 0 {tramp} {vdd})
+vdrain  vdrain  0  pwl(0 0 {tramp} {vdd-0.2})
+vtail   vtail   0  0.6
 
 ibias   0 ibias 20u
 
@@ -24,17 +26,24 @@ rref    ref_src ref 50
 xdut    vdd 0 ibias ref vbn vbp  replica_bias
 
 * ----------------------------------------------------------------------
-* Ring load
+* Ring loads
 * ----------------------------------------------------------------------
 
-* The ring's own devices load vbp and vbn, with its outputs joined in
-* pairs to hold it at its balanced operating point. Its injection gates
-* take vbn through the exchange's coupling cells, with the buffers
-* quiet. Ring and exchange have a supply of their own, so idd is the
-* bias alone.
-xring     vring 0 vbn vbp gate_1 gate_2 gate_3 0 0 0 0 0 0 vring
-+         ring1 ring1 ring2 ring2 ring3 ring3 ring_core
-xexchange vring 0 0 0 0 vring vbn gate_1 gate_2 gate_3 phase_exchange
+* six load devices of 4 units
+xload1  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload2  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload3  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload4  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload5  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload6  vdrain vbp vload vload sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* three 16-unit tails, each behind its 1.2 kOhm gate resistor
+xrgate1 vbn gate1 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate2 vbn gate2 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xrgate3 vbn gate3 0 sky130_fd_pr__res_high_po_0p69 l=1.5
+xtail1  vtail gate1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2  vtail gate2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3  vtail gate3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------
 * Known settling
@@ -51,7 +60,6 @@ cknown  known 0 100p
 
 .control
 save v(known) v(vdd) v(vbn) v(vbp) v(xdut.vref) v(xdut.replica) i(vdd)
-save v(xdut.xreference.sink_gate) @m.xdut.xamplifier.xsinkout.msky130_fd_pr__nfet_01v8[vdsat]
 tran 100p 3u
 
 let failed = 0
@@ -65,9 +73,6 @@ meas tran avg_vdd   avg v(vdd)          from=2.5u to=3u
 meas tran idd_a   avg i(vdd)          from=2.5u to=3u
 meas tran vref_hi max v(xdut.vref)    from=2.5u to=3u
 meas tran vref_lo min v(xdut.vref)    from=2.5u to=3u
-meas tran gate_hi max v(xdut.xreference.sink_gate) from=2.5u to=3u
-meas tran gate_lo min v(xdut.xreference.sink_gate) from=2.5u to=3u
-meas tran sink_vdsat avg @m.xdut.xamplifier.xsinkout.msky130_fd_pr__nfet_01v8[vdsat] from=2.5u to=3u
 
 * supply at 90 percent
 let t_on = -1
@@ -108,8 +113,6 @@ end
 let swing_mv  = 1e3*(avg_vdd - avg_rep)
 let vref_mv   = 1e3*(avg_vdd - avg_vref)
 let ripple_mv = 1e3*(vref_hi - vref_lo)
-let kick_mv   = 1e3*(gate_hi - gate_lo)
-let sink_margin_mv = 1e3*(avg_vbp - sink_vdsat)
 let idd_ma    = -1e3*idd_a
 let settle_us = 1e6*(t_last - t_on)
 echo "vbn_v = $&avg_vbn"
@@ -117,8 +120,6 @@ echo "vbp_v = $&avg_vbp"
 echo "swing_mv = $&swing_mv"
 echo "vref_drop_mv = $&vref_mv"
 echo "ripple_mv = $&ripple_mv"
-echo "sink_gate_ripple_mv = $&kick_mv"
-echo "sink_margin_mv = $&sink_margin_mv"
 echo "idd_ma = $&idd_ma"
 echo "settle_us = $&settle_us"
 .endc

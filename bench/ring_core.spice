@@ -3,9 +3,8 @@
 * ----------------------------------------------------------------------
 
 * Bias and load
-* The ring sees its own bias, exchange and converter. The injection
-* gates take vbn through the exchange's own coupling cells, with the
-* buffers quiet.
+* The ring sees its own bias and converter. The tails take vbn through
+* the phase exchange's gate resistors, here with no injection.
 .param code = 0
 vsupply  vdd     0  {vdd}
 vring    vdd     vdd_ring 0
@@ -13,7 +12,9 @@ ibias    0       ibias  20u
 vref     src_ref 0  pulse(0 {vdd} 1n 100p 100p {0.5/96e6-100p} {1/96e6})
 rref     src_ref ref 50
 xbias    vdd 0 ibias ref vbn vbp replica_bias
-xexchange vdd 0 0 0 0 0 vbn gate_1 gate_2 gate_3 phase_exchange
+rgate_1  vbn gate_1 1.2k
+rgate_2  vbn gate_2 1.2k
+rgate_3  vbn gate_3 1.2k
 
 vcode_0  code_0  0  {vdd*(code%2)}
 vcode_1  code_1  0  {vdd*(floor(code/2)%2)}

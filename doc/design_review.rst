@@ -237,7 +237,7 @@ running the drawn core, the temperature rows and the pull run.
        resistors and the reference sink.
      - Moderate
      - A 30 um MIM plate on vbn, and the sink's gate filtered near
-       5 MHz (doc/notes/sink_gate_filter_corner.md).
+       20 MHz.
      - The exchange and stability benches.
    * - 23
      - The lock transient started before the bias settled, and the
@@ -263,7 +263,7 @@ running the drawn core, the temperature rows and the pull run.
      - Linear loads and the vbp range exclude each other at ss, 1.62 V.
      - Serious
      - Low-threshold loads keep about 0.2 V more overdrive cold. vbp
-       runs from 0.23 V (ss_hot_hicap) to 0.89 V (ff_cold).
+       runs from 0.24 V (ss_hot_hicap) to 0.89 V (ff_cold).
      - replica_swing and the lock rows at ss_cold and ss_hot.
    * - 26
      - Calibration order adds at fin/6, near code 63 at the slow
@@ -459,8 +459,7 @@ ring's final current, and their runs are still to come.
        sweep's last state, apply the found code at a reference edge and
        raise inj_en two reference cycles later. At ss_hot_hicap and
        2.45 GHz the drift fell to 1.48 deg, and hold there gave 2.01
-       and 2.51 deg at 2.42 and 2.48 GHz, both before the bias repair
-       of row 42 (doc/notes/lock_deck_start_up.md).
+       and 2.51 deg at 2.42 and 2.48 GHz (doc/notes/lock_deck_start_up.md).
        The wider lock range is row 49's.
      - lock, hold, sensitivity and startup at ss_hot_hicap;
        runs/lock_record_ss_hot_hicap.md.
@@ -469,11 +468,15 @@ ring's final current, and their runs are still to come.
        ss and 105 C, while vbp settles at 0.25 V at ss_hot_hicap, so the
        replica held 360 mV against a 346 mV reference.
      - Moderate
-     - Output mirror at W/L 8 and L 0.75 um, and low-threshold input
-       mirrors, which the cold corners at 1.62 V also needed. The sink
-       keeps at least 107 mV in hand at every corner
-       (doc/notes/ota_output_sink_triode.md,
-       doc/notes/ota_input_pair_headroom_cold.md).
+     - Not yet in the circuit. A repair was designed and run at the
+       five corners: the output mirror at W/L 8 and L 0.75 um, which
+       keeps the sink at least 107 mV out of triode, and low-threshold
+       input mirrors, which the cold corners at 1.62 V also need. It
+       raises f0 at ss_hot_hicap by about 1.5%, and with it the lock
+       model's error at tt reached 12.2 deg against 10, because the
+       slip fit puts the upper lock edge only 0.3% above 2.45 GHz
+       (runs/hold_resumed_deck.md). It is held back until the model's
+       fit is mended.
      - replica_swing and stability at the five corners;
        runs/replica_amplifier_repair.md; the sf, 1.62 V, -40 C crossed
        corner.
@@ -482,9 +485,10 @@ ring's final current, and their runs are still to come.
        the ring has twelve low-threshold 3.5/0.35 fingers, and the ring
        bench's tail gates sat on an ideal 1.2 kOhm.
      - Moderate
-     - The bias bench loads vbp and vbn with ring_core and the
-       exchange, and the ring bench drives its tails through the
-       exchange's own coupling cells (doc/notes/bias_bench_ring_load.md).
+     - Not yet in the benches. The bias bench with ring_core and the
+       exchange on vbp and vbn, and the ring bench with the exchange's
+       own coupling cells, were run with the amplifier repair of row 42
+       and are held back with it.
      - replica_swing, stability and the crossed corners.
    * - 44
      - The core bench read code 0 at 31 to 37 ns, inside the 100 ns
@@ -498,8 +502,9 @@ ring's final current, and their runs are still to come.
        was about 21 kOhm with 76 fF, near 100 MHz, so it did not reject
        the reference's kicks.
      - Moderate
-     - 81 kOhm of res_high_po with a 400 fF plate, 4.9 MHz at tt
-       (doc/notes/sink_gate_filter_corner.md).
+     - Not yet in the circuit. 81 kOhm of res_high_po with a 400 fF
+       plate (4.9 MHz at tt) was run with the amplifier repair of row 42
+       and is held back with it.
      - The bias bench's ripple.
    * - 46
      - The calibration model's fit is never checked, so a fit that

@@ -60,13 +60,11 @@ xdump   flying phi1_b switched vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as
 xreset  flying phi2_b vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcref   flying vdd sky130_fd_pr__cap_mim_m3_1 w=11.63 l=11.63
 
-* sink gate filter, about 5 MHz
+* sink gate filter, about 20 MHz
 * The switched node kicks the sink's gate through its Cgd every reference
-* edge, so the gate is filtered rather than tied to vbn. 81 kOhm with
-* 400 fF sits at 4.9 MHz (3.8 to 6.6 MHz over the corners), well under
-* the 96 MHz of the kicks.
-xrsink  vbn sink_gate vss sky130_fd_pr__res_high_po_0p35 l=80
-xcsink  sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* edge, so the gate is filtered rather than tied to vbn.
+xrsink  vbn sink_gate vss sky130_fd_pr__res_high_po_0p35 l=20
+xcsink  sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * 1 unit sink and 2 pF node
 xsink   switched sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,8 +78,8 @@ xcfilt  vref vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * A bucket charged in phase 1 and emptied into the alive node in phase 2
 * holds that node high while the reference runs, and a weak sink drains
 * it when the reference stops, so the clamp closes about 50 ns after the
-* last edge. A diode clamp is not used because it would leak near the
-* 450 mV held at the cap-low corners and move the swing.
+* last edge. A diode clamp is not used because its leakage at the 534 mV
+* swing of the cap-low corners would move the swing by several percent.
 xfill   bucket phi1_b vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xempty  alive  phi2_b bucket vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbucket bucket vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -99,28 +97,20 @@ xclamp  switched hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * ----------------------------------------------------------------------
 
 * Current-mirror OTA, so that vbp reaches from 0.15 V to near vdd. The
-* output sink is 5% wider than its diode to null the systematic offset.
+* output sink is 5% wider than its diode to null the systematic offset at
+* vbp = 0.45 V, where the pfet's channel-length modulation dominates.
 .subckt replica_bias_amplifier vdd vss vbn vref replica vbp
-xtail   tail   vbn     vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.5  m=2 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xinref  ref_d  vref    tail vss sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinrep  rep_d  replica tail vss sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail   tail   vbn     vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinref  ref_d  vref    tail vss sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinrep  rep_d  replica tail vss sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PMOS mirrors
-* Low-threshold devices, because the input pair sits only the held
-* swing below vdd. Standard pfets drop up to 1.21 V as diodes at sf,
-* 1.62 V and -40 C, which left the pair 11 mV of Vds there.
-xldref  ref_d  ref_d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.7  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xldrep  rep_d  rep_d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.7  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xcpref  fold   ref_d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.7  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xcprep  vbp    rep_d   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.7  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xldref  ref_d  ref_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldrep  rep_d  rep_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpref  fold   ref_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcprep  vbp    rep_d   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Output mirror
-* W/L of 8 keeps the sink saturated at vbp's floor (0.23 V at
-* ss_hot_hicap, where 2.1/2 needed 0.30 V). L is 0.75 um rather than
-* 2 um, because the gate area of 16/2 put a pole on the fold node that
-* left the replica loop 60 deg of margin at ss_cold.
-xfold   fold   fold    vss  vss sky130_fd_pr__nfet_01v8     w=6    l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsinkout vbp   fold    vss  vss sky130_fd_pr__nfet_01v8     w=6.3  l=0.75 ad=1.83 as=1.83 pd=13.18 ps=13.18
+xfold   fold   fold    vss  vss sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkout vbp   fold    vss  vss sky130_fd_pr__nfet_01v8 w=2.1 l=2    ad=0.61 as=0.61 pd=4.78 ps=4.78
 
 * dominant pole and wire
 xccomp  vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22

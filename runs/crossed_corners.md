@@ -101,25 +101,3 @@ what missed before, and stays listed under crossed_corners:
   reference. At ss, 1.62 V, -40 C with the high corners it holds 377 mV
   against 347 mV, as in both earlier runs.
 - The converter draws 1.06 and 1.32 mA at the fast corners at 1.98 V.
-
-## Fourth run, bias after the amplifier repair
-
-The bias bench ran again at the three cold corners at 1.62 V and 1.98 V
-after the swing amplifier's PMOS mirrors became low-threshold devices
-and its output mirror was widened, with the bench loading vbp and vbn
-with ring_core and phase_exchange:
-
-    signoff sim runs/crossed/crossed.toml bias --corner C -j 1 --samples 0 --out DIR
-
-for C in sf_cold, ss_cold_hicap and ff_cold_lowcap. The table below
-gives the held swing against the reference.
-
-| Corner | vbp (V) | Held swing (mV) | Reference (mV) | Settled (us) |
-|---|---|---|---|---|
-| sf, 1.62 V, -40 C, res and cap high | 0.332 | 352.6 | 349.3 | 0.82 |
-| ss, 1.62 V, -40 C, res and cap high | 0.272 | 351.4 | 346.6 | 0.85 |
-| ff, 1.98 V, -40 C, res and cap low | 0.950 | 452.9 | 459.5 | 0.51 |
-
-At sf, 1.62 V and -40 C the replica held 413 mV against 349 mV before,
-because the amplifier's input pair had 11 mV of Vds there
-(doc/notes/ota_input_pair_headroom_cold.md). That miss is closed.

@@ -1,8 +1,9 @@
-# Lock rows with the resumed lock deck and the repaired amplifier
+# Lock rows with the resumed lock deck and a repaired amplifier
 
 A clean-clone run of `.ci/run` was started at commit ae7d54f, which
-holds the lock deck resumed from the sweep (doc/notes/lock_deck_start_up.md)
-and the repaired replica amplifier (runs/replica_amplifier_repair.md).
+held the lock deck resumed from the sweep (doc/notes/lock_deck_start_up.md)
+and a repaired replica amplifier (design review row 42), since taken
+out again.
 It was stopped by hand after 38 of the lock bench's runs had started,
 once hold had missed at ss_hot_hicap and 2.42 GHz, a row that the
 pending list of that commit no longer held. The figures below are those
@@ -30,3 +31,15 @@ at this corner and its lower edge lies above -1.7% (design review row
 49). The drift at every other point stays under 4.2 deg, and at
 ss_hot_hicap under 2.8 deg, against 6.0 to 8.7 deg with the ring kicked
 inside the lock run.
+
+A second clean-clone run, of commit 6a930ce, which put hold back on the
+pending list, ran with the same circuit. Its agreement bench at tt found
+code 22 (610.69 MHz) and printed phase_error_deg = 12.203, against the
+row's 10 deg: the slip fit gave f_L 12.30 MHz and delta -8.62 MHz, so
+its upper lock edge lay at 2.4575 GHz, 0.3% above the 2.45 GHz point,
+where the arcsine is steep, and the model's shift was -44.2 deg against
+the transistors' -32.0 deg. The transistors hold 2.48 GHz at tt with 4.19
+deg, so the fitted half-range is too narrow there, as runs/agreement.md
+found before. The amplifier repair was therefore taken out of the
+circuit again, until the lock model's fit no longer leans on the ring
+slipping 5% above its range.

@@ -28,5 +28,4 @@ because no state of the ring at the lock temperature exists there.
 With the same deck, hold at ss_hot_hicap gave 2.01 deg at 2.42 GHz and
 2.51 deg at 2.48 GHz (`signoff sim signoff/prescaler.toml lock --corner
 ss_hot_hicap -j 2 --samples 0 --at fin=2.42e9,2.48e9 --at fcal=2.45e9
---at amp=0.4`, commit 60d8ffb, before the amplifier repair of
-doc/notes/ota_output_sink_triode.md).
+--at amp=0.4`, commit 60d8ffb).
