@@ -102,6 +102,19 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 | lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.70 to 1.23 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
 | calibration_yield (stretch, 1000 model draws a corner) | at least 99% | 97.8% at tt, 96.5% at ff_cold, 65 to 71% at ss_cold and ss_hot, 0% at ss_hot_hicap | five corners | missed |
 
+Since that run the lock and swept-input decks carry on from the
+prescaler's state at the end of its calibration sweep, apply the found
+code at a reference edge and raise inj_en two reference cycles later, as
+the product does, where they used to start the ring afresh from a kick
+(doc/notes/lock_deck_start_up.md). Single benches on the extracted core
+then gave 0.92 deg of drift at tt and 2.45 GHz, 1.48 deg at ss_hot_hicap
+(against 6.8 deg), hold at ss_hot_hicap of 2.01 and 2.51 deg at 2.42 and
+2.48 GHz, and 5.69 deg of model_agreement at tt
+(runs/lock_record_ss_hot_hicap.md, runs/agreement.md). No whole sign-off
+run of that state has been made. The figures of a stopped run with a
+repaired replica amplifier, since taken out again, are in
+runs/hold_resumed_deck.md.
+
 The ring's cross-coupled pair carries a fifth of the stage current, which
 widened the lock range and raised the ring's swing on the extracted
 core. Hold and start-up now miss only at ss_hot_hicap, where the swing
@@ -127,9 +140,10 @@ slipping ring (2.15% at tt) puts the upper lock edge at 2.464 GHz, while
 the transistors hold 2.48 GHz, so the margins are pessimistic. The yield bench draws the bank's mismatch from
 the ring core's own sweeps over three fixed-seed samples, and takes the
 lock range from the prescaler slipping at each corner. The planted fault
-that weakens one injection path is not caught by model_agreement,
-because the model is fitted on the faulty prescaler and follows it
-(signoff/pending). The complete datasheet is doc/datasheet.md.
+that weakens one injection path is not caught by model_agreement. It
+moves the transistors' shift by only 6.3 deg against the row's 10 deg,
+so no model that matches the clean prescaler can fail the row on it
+(runs/agreement.md, signoff/pending). The complete datasheet is doc/datasheet.md.
 
 Rows not met, and every part not built yet, are listed with their reasons
 in signoff/pending. The CPU minutes of the run are in
