@@ -140,10 +140,10 @@ slipping ring (2.15% at tt) puts the upper lock edge at 2.464 GHz, while
 the transistors hold 2.48 GHz, so the margins are pessimistic. The yield bench draws the bank's mismatch from
 the ring core's own sweeps over three fixed-seed samples, and takes the
 lock range from the prescaler slipping at each corner. The planted fault
-that weakens one injection path is not caught by model_agreement. It
-moves the transistors' shift by only 6.3 deg against the row's 10 deg,
-so no model that matches the clean prescaler can fail the row on it
-(runs/agreement.md, signoff/pending). The complete datasheet is doc/datasheet.md.
+that weakens one injection path moves the lock range up and narrows it.
+With the resumed lock deck it fails model_agreement with 13.5 deg, run
+alone at tt on a patched copy (runs/agreement.md). With the earlier
+kicked start it was not caught. The complete datasheet is doc/datasheet.md.
 
 Rows not met, and every part not built yet, are listed with their reasons
 in signoff/pending. The CPU minutes of the run are in

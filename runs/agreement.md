@@ -44,10 +44,10 @@ caught: with tail 1 at about a tenth of its drive the lock range narrows
 by an eighth and its centre moves up by 10 MHz, and the model, fitted on
 the faulty prescaler, follows both, so its error grows by only 1.1 deg.
 
-The fault cannot fail the row through any model of the clean prescaler.
-The row compares shifts from 2.45 to 2.42 GHz, and the fault moves the
-transistors' shift by only 6.3 deg (-30.3 to -36.6 deg), against the
-row's 10 deg. A model that matched the clean prescaler exactly and did
+With the kicked start the fault could not fail the row through any
+model of the clean prescaler. The row compares shifts from 2.45 to 2.42
+GHz, and the fault moved the transistors' shift by only 6.3 deg (-30.3
+to -36.6 deg), against the row's 10 deg. A model that matched the clean prescaler exactly and did
 not see the fault would meet the row on the faulty one with 6.3 deg. The
 row would fail only for a model whose own error at tt lay between 3.7
 and 10 deg on the side opposite the fault's move, and a model is not
@@ -81,7 +81,7 @@ Once the lock deck carried on from the sweep's last state
     signoff sim signoff/prescaler.toml agreement --corner tt -j 1 --samples 0
 
 on the working tree of the commit that brought the resumed deck. It
-printed the figures below. The planted fault was not run again with it.
+printed the figures below. The planted fault's run follows at the end.
 
 | Figure | Kicked start | Resumed start |
 |---|---|---|
@@ -99,3 +99,24 @@ The slipping ring now slips from its first cycle. The locked phases
 that the bench prints changed their origin (155.1 and 125.2 deg at 2.45
 and 2.42 GHz), because the resumed ring keeps the phase that it ran with
 in the sweep, while the shift between them moved by 0.4 deg.
+
+The planted fault was then run on the resumed deck, on a copy of commit
+83c36cd with tests/faults/exchange_coupling_tenth.patch applied, by the
+same command. It printed the figures below, and the row fails.
+
+| Figure | Without the fault | With the fault |
+|---|---|---|
+| code, f0 | 21, 610.94 MHz | 20, 612.58 MHz |
+| f_L at 400 mV (model) | 13.04 MHz | 11.30 MHz |
+| delta at 400 mV (model) | -6.37 MHz | +2.67 MHz |
+| lock edges at 400 mV (model) | 2.366 to 2.470 GHz | 2.416 to 2.506 GHz |
+| shift at 2.42 GHz (transistors) | -29.9 deg | -37.6 deg |
+| shift at 2.42 GHz (model) | -35.6 deg | -51.1 deg |
+| phase_error_deg | 5.69 | 13.48 |
+
+The weaker tail narrows the lock range and moves its centre up by about
+9 MHz, so the model fitted on the faulty prescaler puts 2.42 GHz only 9%
+of f_L inside its lower edge, where the arcsine is steep, and its shift
+runs 13.5 deg past the transistors'. The fault is caught through the
+model's own edge, which the slip fit places too narrow (the transistors
+hold 2.48 GHz at tt while the fit puts the upper edge at 2.470 GHz).

@@ -75,3 +75,39 @@ it, so it was not done.
 None of the three attempts brings a whole run under the specification's
 aim without either measuring inside the bias transient or moving figures
 that are met. The item stays in signoff/pending.
+
+## Stopped run of commit 6a930ce
+
+A clean-clone run of `.ci/run` at commit 6a930ce (the lock deck resumed
+from the sweep, with a repaired replica amplifier and its heavier bias
+bench, both since taken out) was stopped by hand after the prescaler's
+rows had all run and its table was written, because model_agreement had
+missed (runs/hold_resumed_deck.md). Its rows took about 122 minutes of
+wall time, from 13:18 to 15:20, while two to five other ngspice runs
+shared the 8 cores, so the load stood at 9 to 13. The fault reruns and
+the drawn core's configuration did not run. The table below was made the
+same way as the one above,
+
+    python3 runs/bench_minutes.py build/signoff/prescaler
+
+and under that load its minutes stand well above CPU minutes.
+
+```
+bench                     runs  mean min  max min  sum min
+prescaler/agreement          1     15.87    15.87     15.9
+prescaler/bank               5     13.08    15.11     65.4
+prescaler/bias               5      4.11     6.70     20.6
+prescaler/calibration        5      8.49    13.16     42.4
+prescaler/flow               1      8.49     8.49      8.5
+prescaler/lock              54     12.44    22.71    671.7
+prescaler/logic              1      0.12     0.12      0.1
+prescaler/stability          5      0.12     0.17      0.6
+prescaler/startup            5      8.45    12.21     42.2
+prescaler/yield              5      9.96    18.94     49.8
+all                         87                       917.2
+```
+
+The lock bench's sweep now keeps every node for the lock deck to start
+from, which adds about 12% to a sweep in a run timed alone at tt (17.6
+against 15.7 s for its first 21 ns), and the lock deck runs 7 ns longer
+to give inj_en two reference cycles after the code.

@@ -43,3 +43,10 @@ deg, so the fitted half-range is too narrow there, as runs/agreement.md
 found before. The amplifier repair was therefore taken out of the
 circuit again, until the lock model's fit no longer leans on the ring
 slipping 5% above its range.
+
+The same run gave two more misses with the repaired amplifier. Mismatch
+sample 8 at tt stopped in its calibration sweep ("the swept frequency is
+not monotonic in the code"), where commit 69ea395 had locked it with 1.23
+deg, and start-up gave no value at two corners, ss_hot_hicap among them.
+The other nine samples locked with 0.80 to 1.30 deg. These belong to the
+repaired amplifier and were not looked into further.
