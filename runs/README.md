@@ -25,3 +25,5 @@ files were written by signoff and copied here unchanged.
 | load_length_temperature.md, stage_load_0.5.patch, stage_load_0.7.patch, stage_load_1.0.patch | runs/stage_variant.py --load-length on commit 3bbef72 with a schematic patch, then `signoff sim signoff/ring_core.toml core --at temp=-40,105` |
 | agreement.md | `signoff sim signoff/prescaler.toml agreement --corner tt -j 1 --samples 0`, and the planted coupling fault's own run of `signoff run signoff/prescaler.toml --only faults` |
 | cosim.md | `/usr/bin/time -v make cosim` on commit cac191d, and the short run `signoff sim signoff/prescaler.toml cosim --corner tt --out build/cosim_proof --at release=2e-7 --at stop=1.2e-6` |
+| lock_record_ss_hot_hicap.md | `signoff sim signoff/prescaler.toml lock_record --corner ss_hot_hicap -j 1 --samples 0` and prescaler/plot_lock_phase.py on its run folder |
+| hold_resumed_deck.md | the run folders of two clean-clone runs of `.ci/run`, stopped by hand, with the lock deck resumed from the sweep and an amplifier repair since taken out |
