@@ -125,35 +125,45 @@ def include_lines(env, *files):
 # ----------------------------------------------------------------------
 
 def read_last_point(path):
-    """Time and every vector at the last point of an ngspice binary raw file."""
+    """Time and every vector at the last point of an ngspice binary raw file.
+
+    Only the header and the last row are read, because a run that keeps
+    every node writes some hundreds of megabytes.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"missing raw file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary raw file")
-    fields, names = {}, []
-    lines = data[:marker].decode(errors="replace").splitlines()
-    for i, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            names = [entry.split()[1] for entry in lines[i + 1:] if entry.strip()]
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path} has no variable or point count")
-    if fields.get("Flags", "").split() != ["real"]:
-        raise MeasureError(f"{path} holds {fields.get('Flags')!r} data, real expected")
-    if len(names) != count or count < 2 or names[0] != "time":
-        raise MeasureError(f"{path} lists {len(names)} variables for {count}")
-    body = data[marker + len(b"Binary:\n"):]
-    if points < 1 or len(body) != 8 * count * points:
-        raise MeasureError(f"{path} holds {len(body)} bytes for {points} points "
-                           f"of {count} variables")
-    row = np.frombuffer(body[-8 * count:], dtype="<f8")
+    size = path.stat().st_size
+    with open(path, "rb") as stream:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = stream.read(1 << 16)
+            if not chunk:
+                raise MeasureError(f"{path} is not a binary raw file")
+            head += chunk
+        marker = head.index(b"Binary:\n")
+        fields, names = {}, []
+        lines = head[:marker].decode(errors="replace").splitlines()
+        for i, line in enumerate(lines):
+            if line.startswith("Variables:"):
+                names = [entry.split()[1] for entry in lines[i + 1:] if entry.strip()]
+                break
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+        try:
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path} has no variable or point count")
+        if fields.get("Flags", "").split() != ["real"]:
+            raise MeasureError(f"{path} holds {fields.get('Flags')!r} data, real expected")
+        if len(names) != count or count < 2 or names[0] != "time":
+            raise MeasureError(f"{path} lists {len(names)} variables for {count}")
+        body = size - marker - len(b"Binary:\n")
+        if points < 1 or body != 8 * count * points:
+            raise MeasureError(f"{path} holds {body} bytes for {points} points "
+                               f"of {count} variables")
+        stream.seek(size - 8 * count)
+        row = np.frombuffer(stream.read(8 * count), dtype="<f8")
     if not np.all(np.isfinite(row)):
         raise MeasureError(f"{path} holds a value that is not finite")
     return float(row[0]), dict(zip(names[1:], row[1:].tolist()))
