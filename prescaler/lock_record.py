@@ -20,8 +20,7 @@ def window_drifts(edges, fin, first=measure.FIRST_EDGE, window=WINDOW):
     if edges.size < first + window:
         raise measure.MeasureError(
             f"{edges.size} edges, at least {first + window} needed for one window")
-    k = np.arange(1, edges.size + 1)
-    phase = 360.0 * (fin * edges - 4 * k)
+    phase = 360.0 * model.excess_phase(edges, fin)
     drifts = []
     for start in range(first - 1, edges.size - window, window):
         part = phase[start:start + window + 1]
