@@ -29,3 +29,8 @@ With the same deck, hold at ss_hot_hicap gave 2.01 deg at 2.42 GHz and
 2.51 deg at 2.48 GHz (`signoff sim signoff/prescaler.toml lock --corner
 ss_hot_hicap -j 2 --samples 0 --at fin=2.42e9,2.48e9 --at fcal=2.45e9
 --at amp=0.4`, commit 60d8ffb).
+
+The first form of the state reader asked for the sweep to end within
+1e-6 of a reference cycle and refused the run, because the deck prints
+its stop time to seven digits, which leaves 3e-6 of a cycle (33 fs). It
+now allows 1e-3 of a cycle (10 ps).
