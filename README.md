@@ -73,15 +73,17 @@ comes from the extracted ring core (capacitance only, parallel devices
 merged) with the other four blocks as schematics, which signoff's table
 calls "on the schematic". The drawn core's own row comes from its
 extracted netlist alone. Residual and search time come from the
-calibration model (the bank fit of a transistor sweep) driven by the
-logic in Icarus. The same rows on the schematic core with its 46 fF
+calibration model driven by the logic in Icarus. The model is the bank
+fit of a transistor sweep driven in calibration order (A on every tail)
+with inj_en low, so it gives f0 as the search counts it, not the f0 of
+the bank rows, which are taken with the inputs quiet. The same rows on the schematic core with its 46 fF
 wiring estimate are set beside these in runs/extracted_core_rows.md.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.12 deg | tt | met |
-| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.69 to 8.66 deg, range_error at ss_cold and 2.35 GHz | five corners | missed at ss_cold |
-| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.74 to 2.98 deg, 9.53 and 10.15 deg at ss_hot_hicap | five corners | missed at 2.48 GHz at ss_hot_hicap |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.69 to 8.66 deg at the other corners and inputs | five corners | missed at ss_cold. At slow process and -40 C the bank does not reach the bottom of the band: the search ends in range_error for fin from 2.35 GHz to about 2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V (614 MHz). |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.74 to 2.98 deg, 9.53 and 10.15 deg at ss_hot_hicap with that run's kicked start; 2.01 and 2.51 deg at ss_hot_hicap with the present lock deck (single benches, commit 60d8ffb) | five corners | that run missed 2.48 GHz at ss_hot_hicap with its kicked start; met there with the present lock deck |
 | sensitivity (200 mV per phase) | at most 10 deg | 0.81 to 5.91 deg | five corners | met |
 | duty | 45 to 55% | 48.0 to 49.0% | five corners | met |
 | supply_current | at most 5 mA | 2.80 mA | tt | met |
@@ -92,8 +94,8 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 | stability (phase margin) | at least 60 deg | 75.8 to 82.0 deg | five corners | met |
 | replica_swing (own row) | 340 to 460 mV | 356 to 449 mV | five corners | met |
 | startup | at most 2 us | 0.58 to 0.80 us | five corners | missed at ss_hot_hicap, where the ring's mean amplitude (98.4 mV) is under the bench's 100 mV floor |
-| residual (model driven by the logic) | within 1% | -0.70 to +0.77% | five corners | missed at ss_cold (range_error at 2.35 GHz) |
-| search_time | at most 5 us | 4.28 us | five corners | missed at ss_cold (range_error at 2.35 GHz) |
+| residual (model driven by the logic) | within 1% | -0.70 to +0.77% at the other corners | five corners | missed at ss_cold. At slow process and -40 C the bank does not reach the bottom of the band: the search ends in range_error for fin from 2.35 GHz to about 2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V (614 MHz). |
+| search_time | at most 5 us | 4.28 us at the other corners | five corners | missed at ss_cold. At slow process and -40 C the bank does not reach the bottom of the band: the search ends in range_error for fin from 2.35 GHz to about 2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V (614 MHz). |
 | lock_after_temperature_change (own row) | at most 10 deg | 1.38 and 0.98 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
 | core_bank_span (drawn core, extracted) | at least 1.6 | 1.43 to 1.73 | five corners | missed at tt, ss_hot and ss_cold |
@@ -117,9 +119,9 @@ runs/hold_resumed_deck.md.
 
 The ring's cross-coupled pair carries a fifth of the stage current, which
 widened the lock range and raised the ring's swing on the extracted
-core. Hold and start-up now miss only at ss_hot_hicap, where the swing
+core. Start-up now misses only at ss_hot_hicap, where the swing
 reference holds 360 mV on the high MIM corner, and at ss_cold the bank
-does not reach 2.35 GHz (doc/notes/cross_pair_share.md,
+does not reach the bottom of the band (doc/notes/cross_pair_share.md,
 runs/stage_current_attempts.md).
 
 The plot below shows the phase of every output edge against fin after

@@ -80,6 +80,15 @@ The prescaler is specified over the conditions below.
 | Reference frequency | | 96 | | MHz | CMOS, 100 ps edges through 50 Ohm in the benches |
 | clk_out load | | 20 | | fF | plus the ring counter |
 
+At slow process and -40 C the bank does not reach the bottom of the
+band: the search ends in range_error for fin from 2.35 GHz to about
+2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V
+(614 MHz). These figures are from the extracted core: 601 MHz at the
+ss_cold corner of section 4 (signoff/pending) and 614 MHz at the
+crossed corner ss, 1.98 V, -40 C, with the MIM corner low
+(runs/crossed_corners.md). The lock, residual and search-time rows are
+not met there (section 6).
+
 ## 4. Sign-off corners
 
 Every row is judged at the five corners below unless the table of
@@ -156,7 +165,7 @@ The Source column says what was simulated:
 | extracted core | the prescaler with the ring core's extracted netlist (capacitance only, parallel devices merged) and the other four blocks as schematics, which signoff's own table calls "on the schematic" |
 | extracted core alone | the drawn ring core alone, in signoff/ring_core.toml |
 | schematic | the replica_bias block alone on its bench |
-| model driven by the logic | the calibration model (the bank fit of a transistor sweep on the extracted core) driven by the calibrator RTL in Icarus |
+| model driven by the logic | the calibration model driven by the calibrator RTL in Icarus; the model is the bank fit of a sweep of the extracted core in the state that the search counts, with the inputs driven in calibration order (A on every tail) and inj_en low |
 | RTL in Icarus | the logic benches against a behavioural ring |
 
 The Status column says "met" where the run met the row. A row that is
@@ -196,6 +205,15 @@ is not built yet have no figure. Stretch rows gate nothing.
 | `core_bank_span` | ≥ 1.6 | 1.43 | 1.56 | 1.73 |  |  | all 5 | extracted core alone | core | not met (signoff/pending) |
 <!-- end of generated table -->
 
+The hold figures in the table, 9.53 deg at 2.42 GHz and 10.15 deg at
+2.48 GHz at ss_hot_hicap, come from that run's lock deck, which started
+the ring from a kick 15 ns before inj_en. The circuit has not changed
+since. With the present lock deck, which carries on from the running
+prescaler at the end of its calibration sweep, hold is met at
+ss_hot_hicap: single lock benches gave 2.01 deg at 2.42 GHz and 2.51 deg
+at 2.48 GHz (extracted core, commit 60d8ffb,
+doc/notes/lock_deck_start_up.md). signoff/pending holds no hold row.
+
 The figures are defined as below. Phase is in degrees of the input
 period.
 
@@ -204,7 +222,7 @@ period.
 | drift (lock.drift_deg) | peak-to-peak over k = 65 to 97 of 360 (fin t_k - 4k), where t_k is the k-th rising edge of clk_out at vdd/2 after inj_en rises |
 | duty, supply current | duty cycle of clk_out and mean vdd current over the same 32 cycles |
 | bank step, span | largest of the 63 relative steps of f0, and f0(0)/f0(63), from a 64-code sweep with the inputs quiet |
-| residual | (f0(final code) - fin/4) / (fin/4) for every fin on a 5 MHz grid from 2.35 to 2.55 GHz |
+| residual | (f0(final code) - fin/4) / (fin/4) for every fin on a 5 MHz grid from 2.35 to 2.55 GHz, where f0 is the frequency as the search counts it, with the inputs driven in calibration order and inj_en low, not the f0 of the bank rows and section 7.1, which are taken with the inputs quiet |
 | search time | reset release to done |
 | stability | phase margin of every feedback loop |
 | startup | supply at 90% to every self-biased node within 1% of its final value and the ring oscillating |
