@@ -25,6 +25,7 @@ through tcal starts the lock from a separate bias run.
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -98,10 +99,37 @@ def read_bank(out):
 # Locked phase
 # ----------------------------------------------------------------------
 
-def mean_locked_phase(clock_rise, enable_time, fin):
-    """Circular mean of 360 (fin t_k - 4k) over the drift window, in (-180, 180]."""
+def mean_locked_phase(clock_rise, enable_time, fin, source_phase=0.0):
+    """Circular mean of the phase of clk_out against in_a over the drift window.
+
+    360 (fin t_k - 4k) is the phase against sin(2 pi fin t). A resumed deck
+    starts in_a at source_phase (deg), sin(2 pi fin t + source_phase), whose
+    rising zero crossings lie source_phase / (360 fin) earlier, so the phase
+    against in_a is that much larger. The result is in (-180, 180].
+    """
     edges = measure.lock_edges(clock_rise, enable_time)
-    return model.locked_phase_deg(edges, fin, measure.FIRST_EDGE, measure.LAST_EDGE)
+    phase = model.locked_phase_deg(edges, fin, measure.FIRST_EDGE, measure.LAST_EDGE)
+    return model.wrap_deg(phase + source_phase)
+
+
+def source_phase(deck, source="lock deck"):
+    """Start phase of in_a (deg) from a lock deck's .param line; 0 without one.
+
+    Only a deck resumed from a kept sweep sets phase (bench/drive_resume.spice).
+    """
+    params = [line for line in deck.splitlines() if line.lower().startswith(".param")]
+    found = [m.group(1) for line in params for m in [re.search(r"\bphase=(\S+)", line)] if m]
+    if not found:
+        return 0.0
+    if len(found) > 1:
+        raise PlotError(f"{source}: phase is set {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise PlotError(f"{source}: unread phase {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{source}: phase {found[0]!r} is not finite")
+    return value
 
 
 def read_lock(out):
@@ -121,7 +149,8 @@ def read_lock(out):
 
     wave = spice.read_table(folder / "wave.txt", ["time", "clk_out"])
     rise = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, "rise")
-    return fin, int(code.group(1)), mean_locked_phase(rise, enable + decks.EDGE / 2, fin)
+    start = source_phase(deck, str(folder / "lock.spice"))
+    return fin, int(code.group(1)), mean_locked_phase(rise, enable + decks.EDGE / 2, fin, start)
 
 
 # ----------------------------------------------------------------------

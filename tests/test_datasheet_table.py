@@ -200,6 +200,29 @@ def test_mean_locked_phase_across_the_wrap():
     assert abs(found) == pytest.approx(180.0, abs=0.5)
 
 
+@pytest.mark.parametrize("clock, start, answer", [(155.0, 255.0, 50.0), (50.0, -100.0, -50.0)])
+def test_mean_locked_phase_adds_the_source_start(clock, start, answer):
+    # in_a = sin(2 pi fin t + start): its crossings lie start earlier
+    found = plot_datasheet.mean_locked_phase(locked_edges(clock), 0.0, 2.45e9, start)
+    assert found == pytest.approx(answer, abs=1e-6)
+
+
+def test_source_phase_of_a_resumed_deck():
+    deck = "* lock\n.param fin=2.450000e+09 amp=4.000000e-01 phase=2.550294e+02\nva a 0 sin(0 1 1)\n"
+    assert plot_datasheet.source_phase(deck) == pytest.approx(255.0294)
+
+
+def test_source_phase_of_a_kicked_deck_is_zero():
+    assert plot_datasheet.source_phase(".param fin=2.45e9 amp=0.4\n") == 0.0
+
+
+@pytest.mark.parametrize("line", [".param fin=2.45e9 phase=abc", ".param phase=nan",
+                                  ".param phase=10\n.param phase=20"])
+def test_source_phase_garbled_fails(line):
+    with pytest.raises(PlotError):
+        plot_datasheet.source_phase(line)
+
+
 def test_mean_locked_phase_too_few_edges_fails():
     with pytest.raises(MeasureError, match="97 needed"):
         plot_datasheet.mean_locked_phase(locked_edges(40.0, count=90), 0.0, 2.45e9)

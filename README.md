@@ -68,7 +68,7 @@ The ports of the prescaler and its logic are listed below.
 
 The table below gives the rows of the specification as the last whole
 sign-off run printed them (runs/ci_run.txt and runs/ci_table.md, made by
-`.ci/run` on a clean clone at commit 69ea395). Every prescaler figure
+`.ci/run` on a clean clone at commit a370b69). Every prescaler figure
 comes from the extracted ring core (capacitance only, parallel devices
 merged) with the other four blocks as schematics, which signoff's table
 calls "on the schematic". The drawn core's own row comes from its
@@ -81,14 +81,14 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| lock_typical (drift at 2.45 GHz) | at most 10 deg | 1.12 deg | tt | met |
-| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.69 to 8.66 deg at the other corners and inputs | five corners | missed at ss_cold. At slow process and -40 C the bank does not reach the bottom of the band: the search ends in range_error for fin from 2.35 GHz to about 2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V (614 MHz). |
-| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.74 to 2.98 deg, 9.53 and 10.15 deg at ss_hot_hicap with that run's kicked start; 2.01 and 2.51 deg at ss_hot_hicap with the present lock deck (single benches, commit 60d8ffb) | five corners | that run missed 2.48 GHz at ss_hot_hicap with its kicked start; met there with the present lock deck |
-| sensitivity (200 mV per phase) | at most 10 deg | 0.81 to 5.91 deg | five corners | met |
+| lock_typical (drift at 2.45 GHz) | at most 10 deg | 0.92 deg | tt | met |
+| lock (2.35, 2.45, 2.55 GHz) | at most 10 deg | 0.49 to 1.81 deg at the other corners and inputs | five corners | missed at ss_cold. At slow process and -40 C the bank does not reach the bottom of the band: the search ends in range_error for fin from 2.35 GHz to about 2.4 GHz at 1.62 V (code 63 at 601 MHz) and to about 2.45 GHz at 1.98 V (614 MHz). |
+| hold (2.42, 2.48 GHz, 2.45 GHz code) | at most 10 deg | 0.75 to 2.51 deg, the largest at ss_hot_hicap | five corners | met |
+| sensitivity (200 mV per phase) | at most 10 deg | 0.56 to 1.30 deg | five corners | met |
 | duty | 45 to 55% | 48.0 to 49.0% | five corners | met |
 | supply_current | at most 5 mA | 2.80 mA | tt | met |
-| lock_mismatch | at most 10 deg | 0.90 to 4.43 deg | tt, 10 samples | met |
-| duty_mismatch | 45 to 55% | 46.8 to 49.3% | tt, 10 samples | met |
+| lock_mismatch | at most 10 deg | 0.64 to 1.17 deg | tt, 10 samples | met |
+| duty_mismatch | 45 to 55% | 46.9 to 49.3% | tt, 10 samples | met |
 | bank_step | at most 1.3% | 0.83 to 1.22% | five corners | met |
 | bank_span | at least 1.6 | 1.44 to 1.73 | five corners | missed at ss_hot, ss_cold and tt |
 | stability (phase margin) | at least 60 deg | 75.8 to 82.0 deg | five corners | met |
@@ -99,23 +99,20 @@ wiring estimate are set beside these in runs/extracted_core_rows.md.
 | lock_after_temperature_change (own row) | at most 10 deg | 1.38 and 0.98 deg at the search's own temperature, unlocked at the other | ss_hot, ss_cold | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
 | core_bank_span (drawn core, extracted) | at least 1.6 | 1.43 to 1.73 | five corners | missed at tt, ss_hot and ss_cold |
-| model_agreement (lock model against transistors, shift at 2.42 GHz) | at most 10 deg | 7.77 deg | tt | met |
+| model_agreement (lock model against transistors, shift at 2.42 GHz) | at most 10 deg | 5.69 deg | tt | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.195 ns (ss_n40C_1v60), 0.116 ns (ff_n40C_1v95) | routed logic, 5% derate | met |
-| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.70 to 1.23 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
+| lock_range (stretch, 2.352 and 2.548 GHz) | at most 10 deg | 0.54 to 0.98 deg at 2.352 GHz at tt, ss_cold and ff_cold | five corners | missed at 2.548 GHz, and at 2.352 GHz at ss_hot and ss_hot_hicap |
 | calibration_yield (stretch, 1000 model draws a corner) | at least 99% | 97.8% at tt, 96.5% at ff_cold, 65 to 71% at ss_cold and ss_hot, 0% at ss_hot_hicap | five corners | missed |
 
-Since that run the lock and swept-input decks carry on from the
-prescaler's state at the end of its calibration sweep, apply the found
-code at a reference edge and raise inj_en two reference cycles later, as
-the product does, where they used to start the ring afresh from a kick
-(doc/notes/lock_deck_start_up.md). Single benches on the extracted core
-then gave 0.92 deg of drift at tt and 2.45 GHz, 1.48 deg at ss_hot_hicap
-(against 6.8 deg), hold at ss_hot_hicap of 2.01 and 2.51 deg at 2.42 and
-2.48 GHz, and 5.69 deg of model_agreement at tt
-(runs/lock_record_ss_hot_hicap.md, runs/agreement.md). No whole sign-off
-run of that state has been made. The figures of a stopped run with a
-repaired replica amplifier, since taken out again, are in
-runs/hold_resumed_deck.md.
+The lock and swept-input decks carry on from the prescaler's state at
+the end of its calibration sweep, apply the found code at a reference
+edge and raise inj_en two reference cycles later, as the product does
+(doc/notes/lock_deck_start_up.md). The previous whole run, of commit
+69ea395 on the same circuit, started the ring afresh from a kick 15 ns
+before inj_en, and gave 1.12 deg at tt, up to 8.66 deg of lock drift
+and 9.53 and 10.15 deg of hold at ss_hot_hicap, and 7.77 deg of
+model_agreement. The figures of a stopped run with a repaired replica
+amplifier, since taken out again, are in runs/hold_resumed_deck.md.
 
 The ring's cross-coupled pair carries a fifth of the stage current, which
 widened the lock range and raised the ring's swing on the extracted
@@ -126,7 +123,8 @@ runs/stage_current_attempts.md).
 
 The plot below shows the phase of every output edge against fin after
 inj_en rises, at tt and 2.45 GHz (extracted ring core, the lock run of
-the same sign-off run, written by prescaler/plot_lock_phase.py). The drift row
+the same sign-off run, written by prescaler/plot_lock_phase.py). The ring
+pulls in from the search's residual within about ten output edges. The drift row
 judges edges 65 to 97 (shaded).
 
 ![Locked phase at tt](doc/plots/lock_phase_tt.png)
@@ -136,16 +134,17 @@ sampled code sweep, and Adler's equation to a run of the prescaler whose
 input lies 5% above four times the calibrated f0, where the ring slips
 (doc/notes/lock_model_fit.md). The agreement bench compares the model's
 locked phase shift from 2.45 to 2.42 GHz with the transistors' at tt
-(-38.0 against -30.3 deg) and prints the model's margins to the lock edge
+(-35.6 against -29.9 deg) and prints the model's margins to the lock edge
 for information (runs/agreement.md). The half-range fitted from the
-slipping ring (2.15% at tt) puts the upper lock edge at 2.464 GHz, while
+slipping ring (2.13% at tt) puts the upper lock edge at 2.470 GHz, while
 the transistors hold 2.48 GHz, so the margins are pessimistic. The yield bench draws the bank's mismatch from
 the ring core's own sweeps over three fixed-seed samples, and takes the
 lock range from the prescaler slipping at each corner. The planted fault
 that weakens one injection path moves the lock range up and narrows it.
-With the resumed lock deck it fails model_agreement with 13.5 deg, run
-alone at tt on a patched copy (runs/agreement.md). With the earlier
-kicked start it was not caught. The complete datasheet is doc/datasheet.md.
+With the resumed lock deck it fails model_agreement with 13.48 deg in
+signoff's fault rerun of the run of commit a370b69, as in a run alone at
+tt on a patched copy (runs/agreement.md). With the earlier kicked start
+it was not caught. The complete datasheet is doc/datasheet.md.
 
 Rows not met, and every part not built yet, are listed with their reasons
 in signoff/pending. The CPU minutes of the run are in

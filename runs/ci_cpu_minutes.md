@@ -1,6 +1,58 @@
 # CPU minutes of each bench in a whole sign-off run
 
-The clean-clone run of runs/ci_run.txt (commit 69ea395) was made on 8
+## Run of commit a370b69
+
+The clean-clone run of runs/ci_run.txt (commit a370b69) was made on 8
+cores with an empty HOME and a bare environment (PATH, HOME, PDK_ROOT,
+FLOW_HOME and PYTHON_EXE alone) under
+
+    /usr/bin/time -v bash .ci/run
+
+which gave 651 CPU minutes (38765 s user, 321 s system) and 91.1
+minutes of wall time for the whole of it: pytest, the layout script and
+its extraction, both configurations and their fault reruns. The
+prescaler's rows took 4774 s, its fault reruns 517 s, and the drawn
+core's configuration about 2.5 minutes. Nothing else ran on the machine.
+The clone stood where no ../shared was beside it, so both
+configurations printed their lock check as not applicable; `signoff
+lock` run in the working checkout of the same commit printed LOCK PASS.
+The table was then made by
+
+    python3 runs/bench_minutes.py build/signoff/prescaler build/signoff/ring_core
+
+which takes each run folder's time from its first written file to its
+last. Every run is one ngspice thread, and with eight runs on eight
+cores these times stand close to CPU minutes. The fault reruns are not
+in the table.
+
+```
+bench                     runs  mean min  max min  sum min
+prescaler/agreement          1      8.71     8.71      8.7
+prescaler/bank               5      9.03     9.82     45.1
+prescaler/bias               5      0.33     0.43      1.7
+prescaler/calibration        5      4.59     6.10     22.9
+prescaler/flow               1      5.21     5.21      5.2
+prescaler/lock              54      8.45    14.94    456.3
+prescaler/logic              1      0.12     0.12      0.1
+prescaler/stability          5      0.08     0.12      0.4
+prescaler/startup            5     10.19    19.20     50.9
+prescaler/yield              5      5.42    11.45     27.1
+ring_core/core               5      1.85     1.98      9.2
+all                         92                       627.8
+```
+
+The lock bench is 456 of the 628 bench minutes, in 54 runs of about 8.5
+minutes: the calibration sweep that every lock run makes first and then
+its lock transient. Against the run of commit 69ea395 below, the whole
+run took 93 fewer CPU minutes and 29 fewer minutes of wall time, with
+no other ngspice run beside it and the agreement bench running its four
+lock transients side by side (8.7 minutes against 18.9, and 517 s of
+fault reruns against 943 s). The run is still three times the
+specification's aim of 30 minutes.
+
+## Run of commit 69ea395
+
+The clean-clone run of commit 69ea395 was made on 8
 cores with an empty HOME under
 
     /usr/bin/time -v bash .ci/run
@@ -59,7 +111,7 @@ transients after the sweep side by side (one ngspice thread each). Run
 alone at tt it took 8 minutes against 16 and printed the same figures
 (`signoff sim signoff/prescaler.toml agreement --corner tt -j 1
 --samples 0`), which takes about 8 minutes off the fault reruns at the
-end of a run. A whole run with it was not made. Running the two
+end of a run. A whole run with it is the run of commit a370b69 above. Running the two
 configurations side by side would save the drawn core's 2.5 minutes, but
 its fault run copies the project while the prescaler's run writes into
 it, so it was not done.
