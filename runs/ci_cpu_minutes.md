@@ -50,6 +50,14 @@ lock transients side by side (8.7 minutes against 18.9, and 517 s of
 fault reruns against 943 s). The run is still three times the
 specification's aim of 30 minutes.
 
+A second clean-clone run, of commit 368f71c (the records of the run
+above, the plot fix and its tests), was made the same way from a clone
+beside ../shared, so both lock checks passed. It wrote the same
+values.csv and table.md for both configurations, byte for byte, and
+ended SIGNOFF OPEN with exit 0, in 609 CPU minutes (36281 s user, 278 s
+system) and 86.7 minutes of wall time; its bench minutes summed to 589,
+the lock bench 423 of them.
+
 ## Run of commit 69ea395
 
 The clean-clone run of commit 69ea395 was made on 8
